@@ -1,0 +1,163 @@
+.subckt clockgen clk rst_req phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b chop chop_b cmp_clk preset int_rst int_rst_b vdda vss
+
+* CLOCK INPUT
+CW1 clk vss 20f  $ input wire estimate, the clock runs in from the logic
+XIN clk_b clk vss vss sg13_lv_nmos w=0.15u l=1u  $ long, the bench edge is 15 ns
+XIP clk_b clk vdda vdda sg13_lv_pmos w=0.3u l=1u  $ long, the bench edge is 15 ns
+
+* Each NOR takes the other phase from its loaded output, so the gap holds at the switch
+* gates whatever their load. The phase drivers XH and XJ sit on the slow sel and late_b
+* ramps on one edge each; their 1 um channels keep that shoot-through to a few tens of fC.
+
+* PHI1 SIDE
+XA1N1 sel1 clk vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down, ends the phase within a few ns
+XA1N2 sel1 phi2 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down
+XA1P1 sel1_m phi2 vdda vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, sets most of the 120 ns gap
+XA1P2 sel1 clk sel1_m vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, gap
+XB1N early1_b sel1 vss vss sg13_lv_nmos w=0.15u l=2u  $ long against shoot-through on the sel ramp
+XB1P early1_b sel1 vdda vdda sg13_lv_pmos w=0.3u l=2u  $ restoring, long
+XC1N late1_b sel1 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ follows sel1 at the phase start
+XC1P late1_b sel1 vdda vdda sg13_lv_pmos w=0.15u l=13u  $ starved pull-up, sets the 30 ns early lead
+XD1N late1 late1_b vss vss sg13_lv_nmos w=0.15u l=2u  $ restoring, long
+XD1P late1 late1_b vdda vdda sg13_lv_pmos w=0.3u l=2u  $ restoring, long
+XG1N phi1e early1_b vss vss sg13_lv_nmos w=0.15u l=1u  $ driver, 3 uA gives 30 ns edges on 150 fF
+XG1P phi1e early1_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XH1N phi1e_b sel1 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XH1P phi1e_b sel1 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XJ1N phi1 late1_b vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XJ1P phi1 late1_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XK1N phi1_b late1 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XK1P phi1_b late1 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+
+* PHI2 SIDE
+XA2N1 sel2 clk_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down
+XA2N2 sel2 phi1 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down
+XA2P1 sel2_m phi1 vdda vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, gap
+XA2P2 sel2 clk_b sel2_m vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, gap
+XB2N early2_b sel2 vss vss sg13_lv_nmos w=0.15u l=2u  $ restoring, long
+XB2P early2_b sel2 vdda vdda sg13_lv_pmos w=0.3u l=2u  $ restoring, long
+XC2N late2_b sel2 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ follows sel2 at the phase start
+XC2P late2_b sel2 vdda vdda sg13_lv_pmos w=0.15u l=13u  $ starved pull-up, early lead
+XD2N late2 late2_b vss vss sg13_lv_nmos w=0.15u l=2u  $ restoring, long
+XD2P late2 late2_b vdda vdda sg13_lv_pmos w=0.3u l=2u  $ restoring, long
+XG2N phi2e early2_b vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XG2P phi2e early2_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XH2N phi2e_b sel2 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XH2P phi2e_b sel2 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XJ2N phi2 late2_b vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XJ2P phi2 late2_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XK2N phi2_b late2 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XK2P phi2_b late2 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+
+* LOCAL CLOCK COMPLEMENTS
+* The latches take their PMOS gates from these rather than from phi1_b and phi2_b, whose edges
+* can cross the other phase's complement. A latch then stays shut for the whole gap.
+XCK1N clock1_b phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ follows phi1 within a few ns
+XCK1P clock1_b phi1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ follows phi1 within a few ns
+XCK2N clock2_b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ follows phi2 within a few ns
+XCK2P clock2_b phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ follows phi2 within a few ns
+
+* RESET LATCH
+* rst_req passes only while phi2 is high. A request that falls during the reset phi1 is
+* held until the next phi2, so the comparator never fires on an integrator being reset.
+XRN1 rst_req phi2 rst_s vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XRP1 rst_req clock2_b rst_s vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XRN2 rst_lb rst_s vss vss sg13_lv_nmos w=0.15u l=0.5u  $ logic
+XRP2 rst_lb rst_s vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ logic
+XRN3 preset rst_lb vss vss sg13_lv_nmos w=0.15u l=0.5u  $ logic, drives the comparator presets
+XRP3 preset rst_lb vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ logic
+XRN4 preset clock2_b rst_s vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XRP4 preset phi2 rst_s vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+
+* COMPARATOR CLOCK
+XCMN1 cmp_clk early1_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor
+XCMN2 cmp_clk preset vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor
+XCMP1 cmp_m preset vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ nor
+XCMP2 cmp_clk early1_b cmp_m vdda sg13_lv_pmos w=0.3u l=0.5u  $ nor
+
+* INTEGRATOR RESET
+XRSN1 int_rst early1_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor, ends with phi1e
+XRSN2 int_rst rst_lb vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor
+XRSP1 int_m rst_lb vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ nor
+XRSP2 int_rst early1_b int_m vdda sg13_lv_pmos w=0.3u l=0.5u  $ nor
+XRSN3 int_rst_b int_rst vss vss sg13_lv_nmos w=0.15u l=1u  $ driver, switches once a frame
+XRSP3 int_rst_b int_rst vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+
+* CHOP COUNTER
+* Two-bit twisted ring, masters open in phi2 and slaves in phi1, so the state steps as
+* phi1 starts. The slaves are cleared by preset rather than int_rst, because int_rst ends
+* with phi1e while the slaves are still open until phi1 falls.
+XM01 state1_b phi2 master0 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM02 state1_b clock2_b master0 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM03 master0_b master0 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the slave input without a dip
+XM04 master0_b master0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the slave input without a dip
+XM05 master0_q master0_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ logic
+XM06 master0_q master0_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ logic
+XM07 master0_q clock2_b master0 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XM08 master0_q phi2 master0 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XM11 state0 phi2 master1 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM12 state0 clock2_b master1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM13 master1_b master1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the slave input without a dip
+XM14 master1_b master1 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the slave input without a dip
+XM15 master1_q master1_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ logic
+XM16 master1_q master1_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ logic
+XM17 master1_q clock2_b master1 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XM18 master1_q phi2 master1 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS01 master0_b phi1 slave0 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS02 master0_b clock1_b slave0 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS03 state0 slave0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear, drives the next master
+XS04 state0 preset vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear
+XS05 slave0_m preset vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
+XS06 state0 slave0 slave0_m vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
+XS07 state0_b state0 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the master input without a dip
+XS08 state0_b state0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the master input without a dip
+XS09 state0_b clock1_b slave0 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS00 state0_b phi1 slave0 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS11 master1_b phi1 slave1 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS12 master1_b clock1_b slave1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS13 state1 slave1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear, drives the next master
+XS14 state1 preset vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear
+XS15 slave1_m preset vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
+XS16 state1 slave1 slave1_m vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
+XS17 state1_b state1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the master input without a dip
+XS18 state1_b state1 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the master input without a dip
+XS19 state1_b clock1_b slave1 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS10 state1_b phi1 slave1 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+
+* CHOP DRIVERS
+XCHN1 chop state0 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XCHP1 chop state0 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+XCHN2 chop_b state0_b vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
+XCHP2 chop_b state0_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+
+* WIRE LOAD ESTIMATES
+* Every gate output and latch node carries a few fF of local wire. The solver's step control
+* needs them too: without a capacitor on a latch node nothing bounds the step, and a step
+* across a phase edge can land the latch in its other state.
+cw_clk_b clk_b vss 2f
+cw_sel1 sel1 vss 2f
+cw_sel2 sel2 vss 2f
+cw_early1_b early1_b vss 2f
+cw_early2_b early2_b vss 2f
+cw_late1_b late1_b vss 2f
+cw_late2_b late2_b vss 2f
+cw_late1 late1 vss 2f
+cw_late2 late2 vss 2f
+cw_clock1_b clock1_b vss 2f
+cw_clock2_b clock2_b vss 2f
+cw_rst_s rst_s vss 2f
+cw_rst_lb rst_lb vss 2f
+cw_master0 master0 vss 2f
+cw_master0_b master0_b vss 2f
+cw_master0_q master0_q vss 2f
+cw_master1 master1 vss 2f
+cw_master1_b master1_b vss 2f
+cw_master1_q master1_q vss 2f
+cw_slave0 slave0 vss 2f
+cw_slave1 slave1 vss 2f
+cw_state0 state0 vss 2f
+cw_state0_b state0_b vss 2f
+cw_state1 state1 vss 2f
+cw_state1_b state1_b vss 2f
+
+.ends clockgen

@@ -1,0 +1,88 @@
+.subckt ota1 inp inn outp outn chop chop_b phi1 phi1_b phi2 phi2_b vcm ib vdda vss
+
+* BIAS
+* The ib pin feeds a cascode replica stacked on the reference diode, so ib itself is the NMOS
+* cascode gate. The replica runs at four times the cascode density, which leaves the sinks about
+* 50 mV of Vds above their own gate voltage.
+XMCR ib ib nref vss sg13_lv_nmos w=1u l=2u  $ cascode replica, quarter W/L of the cascode
+XMREF nref nref vss vss sg13_lv_nmos w=0.3u l=10u ng=2  $ reference diode 50 nA, sink density
+XMTAIL tail nref vss vss sg13_lv_nmos w=0.6u l=10u ng=4  $ tail 100 nA, four reference fingers
+XMBN1 vbp nref vss vss sg13_lv_nmos w=0.15u l=10u  $ 25 nA to the source diode, one finger
+XMBP1 bp1 vbp vdda vdda sg13_lv_pmos w=0.15u l=10u  $ source diode, quarter W/L as a stack of two
+XMBP2 vbp vbp bp1 vdda sg13_lv_pmos w=0.15u l=10u  $ second half of the diode stack
+
+* INPUT CHOPPER
+XSI1N inp chop gp vss sg13_lv_nmos w=0.3u l=0.13u  $ straight, inputs at 0.6 V
+XSI1P inp chop_b gp vdda sg13_lv_pmos w=0.3u l=0.13u  $ straight, complementary half
+XSI2N inn chop gn vss sg13_lv_nmos w=0.3u l=0.13u  $ straight
+XSI2P inn chop_b gn vdda sg13_lv_pmos w=0.3u l=0.13u  $ straight
+XSI3N inp chop_b gn vss sg13_lv_nmos w=0.3u l=0.13u  $ crossed
+XSI3P inp chop gn vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
+XSI4N inn chop_b gp vss sg13_lv_nmos w=0.3u l=0.13u  $ crossed
+XSI4P inn chop gp vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
+
+* INPUT PAIR AND SOURCES
+XM1 f1 gp tail vss sg13_lv_nmos w=6u l=2u  $ input, weak inversion, gm 1.5 uS at 50 nA, l=2u for ro
+XM2 f2 gn tail vss sg13_lv_nmos w=6u l=2u  $ input, matched half
+XMP1 f1 vbp vdda vdda sg13_lv_pmos w=0.3u l=10u ng=2  $ source 100 nA, strong inversion for F <= 2
+XMP2 f2 vbp vdda vdda sg13_lv_pmos w=0.3u l=10u ng=2  $ source, matched half
+
+* UPPER FOLDING CHOPPER
+* The folding nodes sit about 0.3 V below vdda, so PMOS switches alone conduct well.
+XSU1 f1 chop_b xn vdda sg13_lv_pmos w=0.3u l=0.13u  $ straight
+XSU2 f2 chop_b xp vdda sg13_lv_pmos w=0.3u l=0.13u  $ straight
+XSU3 f1 chop xp vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
+XSU4 f2 chop xn vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
+
+* CASCODES
+* The PMOS cascodes share the source gate line. A weak-inversion cascode under a strong-inversion
+* source leaves the source about 0.3 V of Vsd, above its 0.25 V saturation voltage at ss_hot. Their
+* bulk stays on vdda, because the body effect takes that Vsd back from the output swing.
+* The cascodes sit outside the choppers. A Vth mismatch between them shifts the folding nodes, and
+* the source and input-pair output conductance turn that into an offset that is not chopped, so the
+* PMOS pair is drawn with 16 um2 of gate each.
+XMCP1 outp vbp xp vdda sg13_lv_pmos w=8u l=2u  $ cascode, weak inversion, large against unchopped offset
+XMCP2 outn vbp xn vdda sg13_lv_pmos w=8u l=2u  $ cascode, matched half
+XMCN1 outp ib yp vss sg13_lv_nmos w=4u l=2u  $ cascode, weak inversion, l=2u for gm ro
+XMCN2 outn ib yn vss sg13_lv_nmos w=4u l=2u  $ cascode, matched half
+
+* LOWER FOLDING CHOPPER
+XSL1 ka chop yp vss sg13_lv_nmos w=0.3u l=0.13u  $ straight, node near 0.2 V
+XSL2 kb chop yn vss sg13_lv_nmos w=0.3u l=0.13u  $ straight
+XSL3 ka chop_b yn vss sg13_lv_nmos w=0.3u l=0.13u  $ crossed
+XSL4 kb chop_b yp vss sg13_lv_nmos w=0.3u l=0.13u  $ crossed
+
+* SINKS
+XMSA ka cmfb vss vss sg13_lv_nmos w=0.3u l=10u ng=2  $ sink 50 nA, long for F <= 2
+XMSB kb cmfb vss vss sg13_lv_nmos w=0.3u l=10u ng=2  $ sink, matched half
+
+* COMMON-MODE FEEDBACK
+* Sense capacitors hold vcm - v(nref) once the refresh capacitors have settled. The common-mode
+* error falls to about half each cycle, so the loop needs about ten cycles from an arbitrary charge.
+XCCP cmfb outp cap_cmim w=5.77u l=5.77u  $ sense 50 fF
+XCCN cmfb outn cap_cmim w=5.77u l=5.77u  $ sense 50 fF
+XCRP rpt rpb cap_cmim w=5.77u l=5.77u  $ refresh 50 fF, equal to sense for fast start
+XCRN rnt rnb cap_cmim w=5.77u l=5.77u  $ refresh 50 fF
+XSR1N rpb phi1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  $ refresh to vcm
+XSR1P rpb phi1_b vcm vdda sg13_lv_pmos w=0.3u l=0.13u  $ refresh to vcm
+XSR2N rnb phi1 vcm vss sg13_lv_nmos w=0.3u l=0.13u  $ refresh to vcm
+XSR2P rnb phi1_b vcm vdda sg13_lv_pmos w=0.3u l=0.13u  $ refresh to vcm
+XSR3 rpt phi1 nref vss sg13_lv_nmos w=0.15u l=0.13u  $ refresh to the bias level, node near 0.3 V
+XSR4 rnt phi1 nref vss sg13_lv_nmos w=0.15u l=0.13u  $ refresh to the bias level
+XSS1N rpb phi2 outp vss sg13_lv_nmos w=0.3u l=0.13u  $ share with the output
+XSS1P rpb phi2_b outp vdda sg13_lv_pmos w=0.3u l=0.13u  $ share with the output
+XSS2N rnb phi2 outn vss sg13_lv_nmos w=0.3u l=0.13u  $ share with the output
+XSS2P rnb phi2_b outn vdda sg13_lv_pmos w=0.3u l=0.13u  $ share with the output
+XSS3 rpt phi2 cmfb vss sg13_lv_nmos w=0.15u l=0.13u  $ share with the sink gates
+XSS4 rnt phi2 cmfb vss sg13_lv_nmos w=0.15u l=0.13u  $ share with the sink gates
+
+* PARASITIC ESTIMATES
+cbp_ccp outp vss 6f  $ bottom plate of the sense capacitor, 12%
+cbp_ccn outn vss 6f  $ bottom plate of the sense capacitor, 12%
+cbp_crp rpb vss 6f  $ bottom plate of the refresh capacitor, 12%
+cbp_crn rnb vss 6f  $ bottom plate of the refresh capacitor, 12%
+cw_cmfb cmfb vss 3f  $ wire to the sink gates
+cw_outp outp vss 5f  $ output wire
+cw_outn outn vss 5f  $ output wire
+
+.ends ota1

@@ -1,0 +1,79 @@
+* First integrator residual offset over 16 chopped cycles, input and reference at vcm
+
+* TIMING
+* Cycle k starts at 200 us + k * 50 us with phi1 (25 us), then phi2. Four reset cycles before
+* cycle 0 let the CMFB refresh settle. x1 is read late in the phi1 of cycle 0 (reset still
+* closed, chop +) and in the phi1 of cycle 16 (chop + again), so the difference is the charge
+* integrated by 16 phi2 phases.
+* The phases come from sources behind 2 kohm with the clock generator's sequence and a 400 ns gap.
+
+* SUPPLY, REFERENCES AND INPUT
+vsupply vdda 0 {vdd}
+vcm_src vcm_s 0 0.6
+rcm vcm_s vcm 1k
+rrefp vcm_s refp 2k
+rrefn vcm_s refn 2k
+rinp vcm_s vinp 1k
+rinn vcm_s vinn 1k
+rbit vdda bit 10k
+rbitb bit_b 0 10k
+
+* BIAS
+iibias ibias 0 50n
+rtrim2 vdda trim2 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+xbias ibias trim0 trim1 trim2 ib_ota1 ib_ota2 vdda 0 bias
+
+* PHASES
+vphi1 phi1_s 0 pulse(0 {vdd} 0.3u 15n 15n 24.6u 50u)
+vphi1b phi1b_s 0 pulse({vdd} 0 0.3u 15n 15n 24.6u 50u)
+vphi1e phi1e_s 0 pulse(0 {vdd} 0.3u 15n 15n 24.5u 50u)
+vphi1eb phi1eb_s 0 pulse({vdd} 0 0.3u 15n 15n 24.5u 50u)
+vphi2 phi2_s 0 pulse(0 {vdd} 25.3u 15n 15n 24.6u 50u)
+vphi2b phi2b_s 0 pulse({vdd} 0 25.3u 15n 15n 24.6u 50u)
+vphi2e phi2e_s 0 pulse(0 {vdd} 25.3u 15n 15n 24.5u 50u)
+vphi2eb phi2eb_s 0 pulse({vdd} 0 25.3u 15n 15n 24.5u 50u)
+vchop chop_s 0 pulse({vdd} 0 250u 15n 15n 99.985u 200u)
+vchopb chopb_s 0 pulse(0 {vdd} 250u 15n 15n 99.985u 200u)
+vrst rst_s 0 pwl(0 {vdd} 224.8u {vdd} 224.815u 0)
+vrstb rstb_s 0 pwl(0 0 224.8u 0 224.815u {vdd})
+rphi1 phi1_s phi1 2k
+rphi1b phi1b_s phi1_b 2k
+rphi1e phi1e_s phi1e 2k
+rphi1eb phi1eb_s phi1e_b 2k
+rphi2 phi2_s phi2 2k
+rphi2b phi2b_s phi2_b 2k
+rphi2e phi2e_s phi2e 2k
+rphi2eb phi2eb_s phi2e_b 2k
+rchop chop_s chop 2k
+rchopb chopb_s chop_b 2k
+rrst rst_s int_rst 2k
+rrstb rstb_s int_rst_b 2k
+
+* INTEGRATORS
+.include analog/integrator1.sp
+.include analog/integrator2.sp
+xint1 vinp vinn refp refn vcm x1p x1n bit bit_b phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b chop chop_b int_rst int_rst_b ib_ota1 vdda 0 integrator1
+xint2 x1p x1n refp refn vcm x2p x2n bit bit_b phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b int_rst int_rst_b ib_ota2 vdda 0 integrator2
+
+* WIRE LOAD ESTIMATES
+cw_x1p x1p 0 5f
+cw_x1n x1n 0 5f
+
+.control
+save x1p x1n
+tran 100n 1025u 0 1u
+let x1 = v(x1p) - v(x1n)
+let cm = 0.5 * (v(x1p) + v(x1n))
+meas tran x1_start find x1 at=224.7u
+meas tran x1_end find x1 at=1024.7u
+meas tran cm_end find cm at=1024.7u
+let residual_offset_uv = 1e6 * (x1_end - x1_start) / (16 / 6)
+let x1_start_uv = 1e6 * x1_start
+let cm_end_mv = 1e3 * (cm_end - 0.6)
+echo "residual_offset_uv = $&residual_offset_uv"
+echo "x1_start_uv = $&x1_start_uv"
+echo "cm_end_mv = $&cm_end_mv"
+.endc
+.end

@@ -1,0 +1,123 @@
+Design note
+===========
+
+The converter is a second-order cascade-of-integrators loop with a 1-bit
+quantizer, run for 128 cycles of a 20 kHz clock per conversion. Both
+integrators are reset in the sampling phase of cycle 0 and the first decision
+is forced to +1, so each frame is a complete incremental conversion. With
+u = vin / VREF, v = +-1 and the coefficients a1 = b1 = 1/6, c1 = 0.6,
+a2 = 0.3, the states in units of VREF follow
+
+.. code-block:: text
+
+   x1[k+1] = x1[k] + a1 (u - v[k])
+   x2[k+1] = x2[k] + c1 x1[k] - a2 v[k]        v[k] = sign(x2[k]), v[0] = +1
+
+and the CoI decimator forms D = sum of the running sums plus 3 times the last
+sum, then code = 2048 + round(129 D / 512). A 12-bit code step is 293 uV for
+VREF = 0.6 V.
+
+Error budget
+------------
+
+We split the error of a conversion among the sources below and set a block
+target from each share. The measured column is the first cut, from the
+schematic runs named in the last column (`signoff sim`, one run per corner,
+this revision). Where a figure spans corners it is the range over tt, ss_hot,
+ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 30 32
+
+   * - Source
+     - Share
+     - Block target
+     - First cut, measured
+   * - Quantization and 12-bit rounding
+     - best-fit INL 0.033% FS
+     - M = 128, r = 3
+     - not measured: the model that runs the 1024-step ramp is not built yet
+   * - kT/C
+     - 26 uV rms at 27 C
+     - Cs1 = 250 fF per side
+     - 25.1 to 28.1 uV rms (noise bench, estimate)
+   * - OTA1 thermal noise
+     - 15 uV rms
+     - sources and sinks in strong inversion, F at most 2
+     - 20.2 to 24.1 uV rms (noise bench, estimate): over its share
+   * - Total input noise
+     - 30 uV rms at tt
+     - stretch limit 40 uV rms
+     - 33.2 uV at tt, 37.0 uV at ss_hot (noise bench, estimate)
+   * - OTA1 offset and flicker noise
+     - residual within +-300 uV
+     - chopping + - - + from cycle 0
+     - -104 to +125 uV over 10 mismatch samples at each corner (int1_offset)
+   * - OTA2 offset
+     - 0.43 mV input-referred
+     - below 3 mV
+     - about 2 mV sigma from the pair's area, not benched
+   * - Finite gain of OTA1
+     - -0.1% gain error
+     - 70 dB at rest, 60 dB over +-0.18 V per side
+     - 71.8 to 75.2 dB at rest (ota1_ac); 72.6 dB at +0.18 V at tt but
+       45.9 dB at ss_hot: missed
+   * - Settling of integrator 1
+     - 0.05% within 20 us
+     - slewing under 5 us, loaded tau under 1 us at ss_hot,
+       beta GBW at least 160 kHz
+     - 5.6 to 6.7 us (int1_step); beta GBW 321 to 402 kHz
+   * - Leakage into a virtual ground
+     - 0.2 mV per pA of offset
+     - T-switch reset
+     - T-switches with the middle node at vcm
+   * - Gain error, total
+     - design target +-0.2%
+     - specification +-0.5%
+     - ADC_GAIN
+   * - vdda current, total
+     - 600 nA
+     - bias 80, OTA1 300, OTA2 150, clockgen 60 nA
+     - ADC_CURRENT
+
+Block targets
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Block
+     - Target
+     - First cut, measured at tt unless named
+   * - bias
+     - master (8 + trim) / 12 of ibias, at most 80 nA
+     - 50.19 nA and 25.10 nA out at trim 4, 0.07 nA beyond the 50 nA input branch
+   * - ota1
+     - A0 70 dB, PM 65 deg in both phases, at most 300 nA
+     - 74.5 dB, 87.0 deg (worse phase), 282 nA with its 50 nA reference;
+       PM 86.6 to 91.6 deg over corners
+   * - ota2
+     - A0 60 dB, PM 60 deg in both phases, at most 150 nA
+     - 62.5 dB (hold phase), 85.4 deg, 140.6 nA; 56.8 dB in the hold phase
+       at ff_hot: missed
+   * - comparator
+     - no static current, decision within 2 us for 1 mV at ss_cold
+     - 5.4 ns at ss_cold, 5.2 ns at tt, leakage 0.7 nA at tt
+   * - clockgen
+     - gap 50 ns to 1 us, early lead at least 20 ns, at most 60 nA
+     - gap 102 to 179 ns, lead 29 to 50 ns over corners, 47.7 nA
+
+Conversion time
+---------------
+
+CPU_NOTE
+
+What the first cut leaves open
+------------------------------
+
+The misses above and every part not built yet stand in the pending list of
+the sign-off configuration, with their reasons. The largest open items are the
+model, the layout of the first OTA, the logic bench and flow, the first OTA's
+gain at full swing at ss_hot, and the CPU time of a whole-converter run.

@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix. Figures come from schematic runs at the corner named.
+
+Bias and first OTA
+------------------
+
+- First OTA DC gain 58.5 dB at ff_hot. The sinks were in triode because the
+  two-diode NMOS cascode bias collapses when hot. The ib pin now feeds a cascode
+  replica stacked on the reference diode, which leaves the sinks about 50 mV
+  above their saturation voltage.
+- First OTA gain 67.7 dB at tt. The NMOS cascode (L = 0.5 um) had a gm/gds of
+  about 21 and the input pair (L = 1 um) a high gds. The cascodes went to
+  4 um / 2 um and the input pair to 6 um / 2 um.
+- Tail current 76 to 84 nA instead of 100 nA, from narrow-width mismatch
+  between 0.17 um and 0.34 um devices. Every NMOS bias device now uses the same
+  0.15 um finger and sets its ratio by finger count.
+- Residual offset up to +-335 uV (sigma 220 uV) at ss_hot and ff_hot. The
+  cascodes sit outside the choppers, and their threshold mismatch moves the
+  folding nodes, which the source and input-pair output conductance turn into
+  an offset that chopping does not cancel. Longer PMOS cascodes (8 um / 2 um
+  instead of 2 um / 0.5 um) brought sigma down to about 60 uV.
+- Gain with the outputs at +0.18 V per side at ss_hot fell to 37 dB, from the
+  PMOS cascode's source-drain voltage at 1.14 V. Tying the cascode bulk to vdda
+  raised it to 46 dB. The plan's target of 60 dB over +-0.18 V is still missed
+  there, and is listed in the design note on the error budget.
+- The SC common-mode loop has no DC path, so the AC benches found false
+  operating points (output common mode at +543 mV, once at -60 V) through a
+  high-gain hold loop. A linear bench-only source behind a very large inductor
+  now holds the sink gate at the settled refresh balance.
+- The loop gain of a switched-capacitor stage falls again below a few hertz,
+  because gate tunnelling of the off switches and the input pair loads the
+  summing nodes. The margin measurement takes the peak of the loop gain as its
+  reference instead of the lowest frequency, and the first OTA's sweep starts
+  at 10 Hz.
+
+Second integrator and comparator
+--------------------------------
+
+- The first SR latch had a NAND3 on one side and an OAI gate on the other, whose
+  input capacitance depends on the stored bit, and one run ended metastable.
+  Matched inverter buffers now load both latch nodes alike.
+- With a strong tail the comparator decided within about 1 ns, during the clock
+  edge, while the precharge devices still conducted, and decisions flipped
+  within +-3 mV. A weak, long tail fixed it.
+- Gate tunnelling of sg13_lv NMOS is about 0.5 nA/um^2 at 1.2 V. The comparator
+  tail and latch gates were made small for it. The comparator input in its
+  decided state still loads the second OTA in its hold phase, which costs gain
+  at ff_hot (56.8 dB against the 60 dB target of the plan).
+- At reltol = 1e-4 the comparator's decisions below about 3 mV depend on the
+  timestep history; at 1e-6 every decision is right. In the loop this acts like
+  comparator noise near x2 = 0.
+
+Clock generator
+---------------
+
+- Early lead of only 2.6 to 6 ns. The current limiter sat on the supply side
+  with its gate at vss, so its channel charge was dumped into the slow node.
+  Starving the pull-up itself (0.15 um / 13 um) gives 30 to 50 ns.
+- Non-overlap gap of 40 ns, from a NOR pull-up that was too strong. L = 12 um
+  gives 123 ns at tt and 102 ns at ff_hot.
+- The chop counter read + - - - at some corners. The PMOS gates of its latches
+  were driven by phi1_b and phi2_b, whose edges come one stage after phi1 and
+  phi2 and could cross the other phase's complement, so a master and its slave
+  were briefly open together. The latches now take their PMOS gates from local
+  inverters on phi1 and phi2, their input gates overdrive weak keepers
+  (L = 2 um), and the stages that feed the next latch are sized so that the
+  charge of the opened latch cannot flip them.
+- The counter is cleared by preset rather than by int_rst. int_rst ends with
+  phi1e while the slaves stay open until phi1 falls, so a clear by int_rst lets
+  the count move inside the reset phase and gives + + - -. The planted fault
+  chop_clear_on_int_rst keeps this case.
+- Timestep too small at the clk edge at ss_cold, and later at ss_hot with the
+  bench clock behind 4.7 kohm. A 20 fF input wire estimate on clk and a 1 kohm
+  bench source, as in the converter bench, cleared both.
+- The clock generator draws 147 to 155 nA at ff_hot, about 75 nA of it static
+  leakage of the long-channel devices. No limit applies there; at tt it is
+  48 nA against the 60 nA budget.
+
+Whole converter bench
+---------------------
+
+- With the logic buffered onto the first clock edges, the Icarus shim reported
+  a time reversal when ngspice stepped back by less than a nanosecond after an
+  output event. The co-simulation shell now has a 10 ns tick.
+- The bench current source for ibias pulled its pin to -0.3 V while the supply
+  was still at 0 V. It now ramps with the supply.
+- Timestep too small at a clk edge, after 2 to 8 ms of the converter run and
+  at a different edge for every small change of options or bench. A dump of
+  every node before the stop showed both counter slaves and one master of the
+  chop counter jumping to their other state within one 8.6 ns step at the
+  start of phi2, with their transmission gates shut. The latch nodes had no
+  capacitor of their own, so no truncation-error estimate bounded the step
+  there, and the implicit step across the phase edge had a second solution
+  that the solver took. Each gate output and latch node of the clock
+  generator and the comparator now carries a 1 to 2 fF wire estimate (which
+  the schematics lacked anyway), the bench allows steps up to 250 ns, and
+  the supplies and references have decoupling capacitors.
+- With XSPICE elements in the deck ngspice lowers trtol to 1 for every device,
+  which made a cycle cost 5 s of CPU. The deck sets xtrtol back to 7, which
+  halves the run time and changed no decision in the first 40 cycles.

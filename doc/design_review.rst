@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification, the plan and the locked limits. Each worked concrete cases
+through the loop equations and budgets, without SPICE. A second review of the
+plan followed with the same brief and added the two cases C1 and C2. The table
+keeps each failing case, its severity, the fix and the test or run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - No reset before the first conversion after power-up: the first frame ran
+       from whatever state the supply ramp left, and the first code at +0.4 V
+       came out 31 to 97 LSB high.
+     - serious
+     - rst_req is high while rst_n is low and for 32 cycles after it rises;
+       every frame starts with an integrator reset.
+     - adc bench from a supply ramp (first two conversions); logic known-answer
+       bench checks the hold
+   * - R2
+     - Phase margin benched only in the integrating phase. In phi1 the feedback
+       factor rises and the load falls, so a 60 deg OTA2 keeps about 34 deg
+       there, where the comparator kicks it.
+     - serious
+     - Both phase configurations are benched and the worse margin is the
+       figure; OTA2 is compensated for its hold phase.
+     - rows ota1_phase_margin and ota2_phase_margin
+   * - R3
+     - Settling budget without slewing: the phi2 kick slews a weak-inversion
+       pair for 18 us and 0.05% came at 29 to 41 us, giving -1.25% gain error.
+     - serious
+     - Slewing at most 5 us and loaded tau at most 1 us at ss_hot, folding
+       branches of at least 40 nA.
+     - row int1_settling at every corner
+   * - R4
+     - Settling measured against the end-of-phi2 value hides a slow tail.
+     - moderate
+     - The reference is the value at the end of a phi2 stretched ten times,
+       and time runs from the phi2 switch edge.
+     - int1_step bench; known-answer tests of its measurement
+   * - R5
+     - OTA1 noise counted only the input pair; weak-inversion sources and sinks
+       raise it to 33 uV at tt.
+     - moderate
+     - Sources and sinks in strong inversion (F at most 2).
+     - row input_noise at every corner
+   * - R6
+     - Gain known only at rest: 40 dB at full swing gives 0.084% INL while a
+       constant-gain model still agrees at five inputs.
+     - moderate
+     - Gain of at least 60 dB over +-0.18 V per side; the model takes gain as a
+       function of output from a DC sweep.
+     - rows inl and model_agreement (model not built yet, listed as pending)
+   * - R7
+     - INL definition open: 1.36 LSB from the best-fit line but 2.00 LSB from
+       the endpoint line.
+     - moderate
+     - INL is always from the best-fit line.
+     - row inl (model not built yet, listed as pending)
+   * - R8
+     - The + - - + chop sequence cancels the OTA1 offset only if it starts in
+       cycle 0; a counter clocked after release gives - - + +.
+     - minor
+     - Chop counter cleared by int_rst, + through the phi2 of cycle 0, steps
+       at later phi1 starts.
+     - clockgen bench, row chop_start (chop state of cycles 0 to 3)
+   * - R9
+     - A 130-cycle frame gives 153.8 codes a second instead of 156.25.
+     - minor
+     - 128-cycle frame, reset in the phi1 of cycle 0, first decision forced
+       to +1 by a comparator preset.
+     - adc bench frame timing; logic known-answer bench counts one valid a
+       frame
+   * - R10
+     - CPU total mis-summed (200 to 235 CPU-minutes, not 130).
+     - moderate
+     - Total restated; the budget is restated from the first measured points
+       per cycle.
+     - CI run time and the conversion time in the design note
+   * - R11
+     - Clockgen budget ignored shoot-through on slow edges (50 nA against
+       40 nA).
+     - moderate
+     - Restoring stages current-limited; clockgen at 60 nA.
+     - row clockgen_current; row supply_current
+   * - C1
+     - rst_req falls on the clk edge that ends count 0, while phi1 of the
+       reset cycle is still high. A comparator gated by rst_req itself fires
+       on the integrator being reset, and an offset that resolves it to 0
+       puts -1 into phi2: the code is then wrong by 65 LSB.
+     - serious
+     - The clockgen passes rst_req through a latch that is transparent only
+       in phi2, and gates int_rst, preset and cmp_clk with the latched value.
+     - row first_decision: the clockgen bench loads two comparators held at
+       -5 mV and +5 mV and checks bit through the phi2 of cycle 0
+   * - C2
+     - valid can be read as a per-result strobe or a level that stays high; a
+       host that captures on its rising edge reads only the first code.
+     - moderate
+     - valid is high for exactly one clk cycle per completed frame, from the
+       edge that updates code.
+     - logic known-answer bench counts one pulse a frame; the self-checking
+       logic bench around the model is not built yet (pending)
