@@ -1,19 +1,15 @@
 * Whole converter from a supply ramp, two conversions at +0.4 V then -0.4 V
 
 * TIMING
-* clk rises at 25 us + k * 50 us; rst_n rises at 100 us, the hold ends after
-* 32 edges, frame 1 takes its first decision at 1725 us and ends at 8075 us,
-* frame 2 runs from 8075 us to 14475 us
-.param t_ramp=50u t_rst=100u t_switch=8085u t_stop=14480u
+* The supplies are up at 20 us and clk rises at 25 us + k * 50 us. rst_n
+* rises at 100 us and the hold ends after 32 edges, so frame 1 takes its
+* first decision at 1725 us and ends at 8075 us, and frame 2 ends at 14475 us.
+.param t_ramp=20u t_rst=100u t_switch=8085u
 .param vin_plus=0.4 vin_minus=-0.4
 
 * SUPPLIES AND REFERENCES
-vsupply vdda_src 0 pwl(0 0 {t_ramp} {vdd})
-rsupply vdda_src vdda 1
-cdecouple vdda 0 1n
-vdigital vddd_src 0 pwl(0 0 {t_ramp} {vddd})
-rdigital vddd_src vddd 1
-cdecouple_d vddd 0 1n
+vsupply vdda 0 pwl(0 0 {t_ramp} {vdd})
+vdigital vddd 0 pwl(0 0 {t_ramp} {vddd})
 vrefp refp_src 0 pwl(0 0 {t_ramp} 0.9)
 rrefp refp_src refp 1k
 cdecouple_p refp 0 20p
@@ -78,11 +74,12 @@ aout [drst_req dvalid dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 .control
 save i(vsupply) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 + v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-* A step cap of 250 ns keeps the solver from stepping onto a clock edge from
-* far away, which stalled it at a breakpoint. With the logic in the run,
-* ngspice tightens trtol to 1 for every device; the usual 7 is restored.
+* Steps are capped at 100 ns. With longer steps the solver stalled at a clock
+* edge after a few ms, at a different edge for each small change. With the
+* logic in the run ngspice tightens trtol to 1 for every device; the usual 7
+* is restored.
 set xtrtol=7
-tran 1u 14480u 0 250n
+tran 1u 14490u 0 100n
 
 * CODES
 meas tran t_plus when v(valid)=0.55 rise=1
@@ -138,10 +135,14 @@ let cm1 = 0.5 * (v(xdut.x1p) + v(xdut.x1n)) - v(vcm)
 let cm2 = 0.5 * (v(xdut.x2p) + v(xdut.x2n)) - v(vcm)
 meas tran cm1_start find cm1 at=1700u
 meas tran cm2_start find cm2 at=1700u
-let x1_swing_v = max(x1_high, -x1_low)
-let x2_swing_v = max(x2_high, -x2_low)
+let x1_swing_v = 0.5 * (x1_high - x1_low) + 0.5 * abs(x1_high + x1_low)
+let x2_swing_v = 0.5 * (x2_high - x2_low) + 0.5 * abs(x2_high + x2_low)
 let cm1_start_mv = 1e3 * cm1_start
 let cm2_start_mv = 1e3 * cm2_start
+
+* SOLVER EFFORT OVER THE 289.8 CYCLES OF THE RUN
+let time_points = length(time)
+let points_per_cycle = time_points / 289.8
 
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"
@@ -150,5 +151,7 @@ echo "x1_swing_v = $&x1_swing_v"
 echo "x2_swing_v = $&x2_swing_v"
 echo "cm1_start_mv = $&cm1_start_mv"
 echo "cm2_start_mv = $&cm2_start_mv"
+echo "time_points = $&time_points"
+echo "points_per_cycle = $&points_per_cycle"
 .endc
 .end

@@ -107,7 +107,7 @@ Block targets
      - 5.4 ns at ss_cold, 5.2 ns at tt, leakage 0.7 nA at tt
    * - clockgen
      - gap 50 ns to 1 us, early lead at least 20 ns, at most 60 nA
-     - gap 102 to 179 ns, lead 29 to 50 ns over corners, 47.7 nA
+     - gap 105 to 187 ns, lead 32 to 54 ns over corners, 48.7 nA
 
 Conversion time
 ---------------

@@ -58,9 +58,10 @@ Clock generator
 
 - Early lead of only 2.6 to 6 ns. The current limiter sat on the supply side
   with its gate at vss, so its channel charge was dumped into the slow node.
-  Starving the pull-up itself (0.15 um / 13 um) gives 30 to 50 ns.
+  Starving the pull-up itself (0.15 um / 13 um) gives 32 to 54 ns over
+  corners.
 - Non-overlap gap of 40 ns, from a NOR pull-up that was too strong. L = 12 um
-  gives 123 ns at tt and 102 ns at ff_hot.
+  gives 128 ns at tt and 105 ns at ff_hot.
 - The chop counter read + - - - at some corners. The PMOS gates of its latches
   were driven by phi1_b and phi2_b, whose edges come one stage after phi1 and
   phi2 and could cross the other phase's complement, so a master and its slave
@@ -75,9 +76,9 @@ Clock generator
 - Timestep too small at the clk edge at ss_cold, and later at ss_hot with the
   bench clock behind 4.7 kohm. A 20 fF input wire estimate on clk and a 1 kohm
   bench source, as in the converter bench, cleared both.
-- The clock generator draws 147 to 155 nA at ff_hot, about 75 nA of it static
+- The clock generator draws 157 nA at ff_hot, about 75 nA of it static
   leakage of the long-channel devices. No limit applies there; at tt it is
-  48 nA against the 60 nA budget.
+  49 nA against the 60 nA budget.
 
 Whole converter bench
 ---------------------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification, the plan and the locked limits. Each worked concrete cases
 through the loop equations and budgets, without SPICE. A second review of the
-plan followed with the same brief and added the two cases C1 and C2. The table
+plan, from the same documents, added the two cases C1 and C2. The table
 keeps each failing case, its severity, the fix and the test or run that covers
 it.
 
