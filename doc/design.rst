@@ -23,7 +23,7 @@ Error budget
 We split the error of a conversion among the sources below and set a block
 target from each share. The measured column is the first cut, from the
 schematic runs named in the last column (`signoff sim`, one run per corner,
-this revision). Where a figure spans corners it is the range over tt, ss_hot,
+this revision, gear at first order). Where a figure spans corners it is the range over tt, ss_hot,
 ss_cold and ff_hot.
 
 .. list-table::
@@ -53,7 +53,7 @@ ss_cold and ff_hot.
    * - OTA1 offset and flicker noise
      - residual within +-300 uV
      - chopping + - - + from cycle 0
-     - -104 to +125 uV over 10 mismatch samples at each corner (int1_offset)
+     - -89.6 to +121.6 uV over 10 mismatch samples at each corner (int1_offset)
    * - OTA2 offset
      - 0.43 mV input-referred
      - below 3 mV
@@ -67,7 +67,7 @@ ss_cold and ff_hot.
      - 0.05% within 20 us
      - slewing under 5 us, loaded tau under 1 us at ss_hot,
        beta GBW at least 160 kHz
-     - 5.6 to 6.7 us (int1_step); beta GBW 321 to 402 kHz
+     - 6.0 to 7.1 us (int1_step); beta GBW 321 to 402 kHz
    * - Leakage into a virtual ground
      - 0.2 mV per pA of offset
      - T-switch reset
@@ -75,11 +75,12 @@ ss_cold and ff_hot.
    * - Gain error, total
      - design target +-0.2%
      - specification +-0.5%
-     - ADC_GAIN
+     - not measured: no whole-converter run finished in the sign-off run
    * - vdda current, total
      - 600 nA
      - bias 80, OTA1 300, OTA2 150, clockgen 60 nA
-     - ADC_CURRENT
+     - 0.50 uA at tt over the first frame, from a scratch run that stopped
+       later in the second conversion (trap, 100 ns step cap); 0.65 uA at ff_hot
 
 Block targets
 -------------
@@ -112,7 +113,13 @@ Block targets
 Conversion time
 ---------------
 
-CPU_NOTE
+One whole-converter run (supply ramp, 32-cycle hold and two conversions,
+289.8 cycles) took 25 CPU-minutes at ff_hot with second-order gear and a
+100 ns step cap, about 5 CPU-seconds a cycle, or 11 CPU-minutes for one
+128-cycle conversion against the plan's 3 minutes. With first-order gear the
+run did not finish in 60 minutes. The budget is restated to 30 CPU-minutes for
+the whole-converter bench until the solver stops are solved; the miss is on
+the pending list.
 
 What the first cut leaves open
 ------------------------------

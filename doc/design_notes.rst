@@ -97,8 +97,23 @@ Whole converter bench
   there, and the implicit step across the phase edge had a second solution
   that the solver took. Each gate output and latch node of the clock
   generator and the comparator now carries a 1 to 2 fF wire estimate (which
-  the schematics lacked anyway), the bench allows steps up to 250 ns, and
-  the supplies and references have decoupling capacitors.
-- With XSPICE elements in the deck ngspice lowers trtol to 1 for every device,
-  which made a cycle cost 5 s of CPU. The deck sets xtrtol back to 7, which
-  halves the run time and changed no decision in the first 40 cycles.
+  the schematics lacked anyway). The references have 20 pF of decoupling
+  behind their 1 kohm, and the supplies are ideal sources at the pins,
+  because a 1 ohm supply resistance became the node that the solver could
+  not settle.
+- With XSPICE elements in the deck ngspice lowers trtol to 1 for every device.
+  The deck sets xtrtol back to 7, which cut a 2 ms run from 197 s to 134 s
+  of CPU.
+- The co-simulated logic put its outputs on the clock edge, and the Icarus
+  time of 10 ns ticks could then lie behind ngspice's time. The d_cosim output
+  delay is 100 ns, which stands for the logic's clock-to-output time, so an
+  output never asks for a breakpoint in the past.
+- Even with all of the above, ngspice stopped with timestep too small at a
+  phase edge somewhere in the 14.5 ms run: with gear at second order at 4.75 ms
+  (tt), 2.28 ms (ss_hot) and 5.65 ms (ss_cold), and with trap at 12.05 ms (tt),
+  while ff_hot ran through. Larger step caps failed sooner (1 us: 0.18 to
+  2.4 ms; 2.5 us: 3.4 us). A node dump at the stop showed a smooth state with
+  no jump and no NaN, and the solver failed for every step down to 1e-19 s. The
+  configuration now runs gear at first order with the 100 ns cap. The root
+  cause is not found yet, and the converter rows that still stop are listed as
+  pending with this reason.

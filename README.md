@@ -43,7 +43,36 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/iadc.toml` on this revision (run
+in the work tree on 2026-12-23, one run per corner, schematic netlists with
+estimated wire loads; the first OTA is not drawn yet, so no figure comes from
+an extracted layout, and the model is not built yet). Corners: tt (1.2 V,
+27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C), ff_hot (1.32 V, 70 C).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| supply_current (uA) | <= 1.5 at tt | not measured: run timed out | | | | schematic |
+| conversion_typical, conversion (LSB) | <= 12 | not measured: run timed out | timed out | timestep too small at 1.73 ms | timed out | schematic |
+| gain_error (%) | +-0.5 | not measured | | | | schematic |
+| ota1_dc_gain (dB) | >= 60 | 74.5 | 71.8 | 75.1 | 72.0 | schematic |
+| ota1_phase_margin (deg) | >= 55 | 87.0 | 88.3 | 90.7 | 86.6 | schematic |
+| ota2_phase_margin (deg) | >= 55 | 85.4 | 85.7 | 85.7 | 85.3 | schematic |
+| int1_settling (us) | <= 20 | 6.12 | 7.10 | 6.49 | 5.96 | schematic |
+| int1_residual_offset (uV), 10 samples a corner | +-300 | -89.6 to +121.6 over all 40 samples | | | | schematic |
+| input_noise (uV rms), stretch | <= 40 | 33.2 | 37.0 | 34.3 | 34.6 | estimate from schematic .noise plus kT/C |
+| phase_gap, min/max (ns) | 50 to 1000 | 127.7/128.4 | 185.7/186.6 | 158.3/159.0 | 105.0/105.6 | schematic |
+| early_lead (ns) | >= 20 | 36.9 | 54.2 | 44.4 | 31.8 | schematic |
+| chop_start (cycles wrong) | 0 | 0 | 0 | 0 | 0 | schematic |
+| first_decision (frames lost) | 0 | 0 | 0 | 0 | 0 | schematic |
+| clockgen_current (nA) | <= 60 | 48.9 | | | | schematic |
+| inl, inl_stretch, model_agreement | | not built (model) | | | | |
+| logic_bench, logic_flow rows | | not built | | | | |
+
+The whole-converter run is the open item: with the solver settings that
+finish it at one corner it stops at another, and the sign-off run above gives
+no converter figure. The last line of that run is `SIGNOFF FAIL` only for the
+rows and the fault listed in `signoff/pending`, which makes it `SIGNOFF OPEN`
+once the list is read; nothing here is signed off.
 
 Figures not met and parts not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
