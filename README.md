@@ -70,9 +70,9 @@ an extracted layout, and the model is not built yet). Corners: tt (1.2 V,
 
 The whole-converter run is the open item: with the solver settings that
 finish it at one corner it stops at another, and the sign-off run above gives
-no converter figure. The last line of that run is `SIGNOFF FAIL` only for the
-rows and the fault listed in `signoff/pending`, which makes it `SIGNOFF OPEN`
-once the list is read; nothing here is signed off.
+no converter figure. That run ended `SIGNOFF FAIL`. The pending list was then
+written from its failures, and the CI run of this revision prints the verdict
+with that list; nothing here is signed off.
 
 Figures not met and parts not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
