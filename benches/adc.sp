@@ -73,7 +73,7 @@ aout [drst_req dvalid dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 
 .control
 save i(vsupply) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
-+ v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(bit) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * Steps are capped at 100 ns, and the configuration runs gear at first order.
 * With longer steps or second order the solver stalled at a clock edge after
 * a few ms, at a different edge for each small change. With the logic in the
