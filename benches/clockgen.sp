@@ -1,16 +1,20 @@
 * clock generator: phase timing, chop sequence, forced first decision and supply current
 
 * SUPPLIES
-VDD vdda 0 {vdd}
-VCG vdda_cg 0 {vdd}
-VCM vcm 0 0.6
+* The supplies, vcm and rst_req start at 0 V and reach their levels at 2 us, so the operating
+* point is the unpowered circuit. The latches hold in phi1 and have no single DC solution: the
+* first phi2 loads the reset request, and preset clears the chop counter and sets both
+* comparators' bits.
+VDD vdda 0 PWL(0 0 2u {vdd})
+VCG vdda_cg 0 PWL(0 0 2u {vdd})
+VCM vcm 0 PWL(0 0 2u 0.6)
 
 * CLOCK AND RESET REQUEST
-* clk rises at 25 us and every 50 us after it. rst_req is held from the start and falls
+* clk rises at 25 us and every 50 us after it. rst_req rises with the supplies and falls
 * 10 ns after the rising edge at 125 us, so the reset phi1 is the one from 100 to 125 us.
 VCLK clk_src 0 PULSE(0 {vdd} 25u 15n 15n 24.985u 50u)
 RCLK clk_src clk 1k
-VRST rst_src 0 PWL(0 {vdd} 125.01u {vdd} 125.025u 0)
+VRST rst_src 0 PWL(0 0 2u {vdd} 125.01u {vdd} 125.025u 0)
 RRST rst_src rst_req 4.7k
 
 XCG clk rst_req phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b chop chop_b cmp_clk preset int_rst int_rst_b vdda_cg 0 clockgen

@@ -8,8 +8,11 @@
 * The phases come from sources behind 2 kohm with the clock generator's sequence and a 400 ns gap.
 
 * SUPPLY, REFERENCES AND INPUT
-vsupply vdda 0 {vdd}
-vcm_src vcm_s 0 0.6
+* The supply, vcm and the bias current start from zero and reach their levels at 0.2 us, before
+* the first phi1, so the operating point is the unpowered circuit and every switched-capacitor
+* node starts uncharged.
+vsupply vdda 0 pwl(0 0 0.2u {vdd})
+vcm_src vcm_s 0 pwl(0 0 0.2u 0.6)
 rcm vcm_s vcm 1k
 rrefp vcm_s refp 2k
 rrefn vcm_s refn 2k
@@ -19,24 +22,25 @@ rbit vdda bit 10k
 rbitb bit_b 0 10k
 
 * BIAS
-iibias ibias 0 50n
+iibias ibias 0 pwl(0 0 0.2u 50n)
 rtrim2 vdda trim2 10k
 rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
 xbias ibias trim0 trim1 trim2 ib_ota1 ib_ota2 vdda 0 bias
 
 * PHASES
+* The phases that idle high are referred to vdda, so they rise with it.
 vphi1 phi1_s 0 pulse(0 {vdd} 0.3u 15n 15n 24.6u 50u)
-vphi1b phi1b_s 0 pulse({vdd} 0 0.3u 15n 15n 24.6u 50u)
+vphi1b phi1b_s vdda pulse(0 {-vdd} 0.3u 15n 15n 24.6u 50u)
 vphi1e phi1e_s 0 pulse(0 {vdd} 0.3u 15n 15n 24.5u 50u)
-vphi1eb phi1eb_s 0 pulse({vdd} 0 0.3u 15n 15n 24.5u 50u)
+vphi1eb phi1eb_s vdda pulse(0 {-vdd} 0.3u 15n 15n 24.5u 50u)
 vphi2 phi2_s 0 pulse(0 {vdd} 25.3u 15n 15n 24.6u 50u)
-vphi2b phi2b_s 0 pulse({vdd} 0 25.3u 15n 15n 24.6u 50u)
+vphi2b phi2b_s vdda pulse(0 {-vdd} 25.3u 15n 15n 24.6u 50u)
 vphi2e phi2e_s 0 pulse(0 {vdd} 25.3u 15n 15n 24.5u 50u)
-vphi2eb phi2eb_s 0 pulse({vdd} 0 25.3u 15n 15n 24.5u 50u)
-vchop chop_s 0 pulse({vdd} 0 250u 15n 15n 99.985u 200u)
+vphi2eb phi2eb_s vdda pulse(0 {-vdd} 25.3u 15n 15n 24.5u 50u)
+vchop chop_s vdda pulse(0 {-vdd} 250u 15n 15n 99.985u 200u)
 vchopb chopb_s 0 pulse(0 {vdd} 250u 15n 15n 99.985u 200u)
-vrst rst_s 0 pwl(0 {vdd} 224.8u {vdd} 224.815u 0)
+vrst rst_s vdda pwl(0 0 224.8u 0 224.815u {-vdd})
 vrstb rstb_s 0 pwl(0 0 224.8u 0 224.815u {vdd})
 rphi1 phi1_s phi1 2k
 rphi1b phi1b_s phi1_b 2k

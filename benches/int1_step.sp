@@ -6,22 +6,25 @@
 * after the edge while phi2 is still high.
 
 * SUPPLY, REFERENCES AND INPUT
-vsupply vdda 0 {vdd}
-vcm_src vcm_s 0 0.6
+* Every source starts at 0 V and reaches its level at 2 us, so the operating point is the
+* unpowered circuit: the summing nodes and CMFB capacitors, which have no DC path, start
+* uncharged, and the clock generator's latches take their state from its first phi2.
+vsupply vdda 0 pwl(0 0 2u {vdd})
+vcm_src vcm_s 0 pwl(0 0 2u 0.6)
 rcm vcm_s vcm 1k
-vrefp_src refp_s 0 0.9
+vrefp_src refp_s 0 pwl(0 0 2u 0.9)
 rrefp refp_s refp 2k
-vrefn_src refn_s 0 0.3
+vrefn_src refn_s 0 pwl(0 0 2u 0.3)
 rrefn refn_s refn 2k
-vinp_src vinp_s 0 0.36
+vinp_src vinp_s 0 pwl(0 0 2u 0.36)
 rinp vinp_s vinp 1k
-vinn_src vinn_s 0 0.84
+vinn_src vinn_s 0 pwl(0 0 2u 0.84)
 rinn vinn_s vinn 1k
 rbit vdda bit 10k
 rbitb bit_b 0 10k
 
 * BIAS
-iibias ibias 0 50n
+iibias ibias 0 pwl(0 0 2u 50n)
 rtrim2 vdda trim2 10k
 rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
@@ -30,7 +33,7 @@ xbias ibias trim0 trim1 trim2 ib_ota1 ib_ota2 vdda 0 bias
 * CLOCK AND RESET
 vclk clk_s 0 pwl(0 0 25u 0 25.015u {vdd} 50u {vdd} 50.015u 0 75u 0 75.015u {vdd} 100u {vdd} 100.015u 0 125u 0 125.015u {vdd} 150u {vdd} 150.015u 0 175u 0 175.015u {vdd} 200u {vdd} 200.015u 0 225u 0 225.015u {vdd})
 rclk clk_s clk 1k
-vrst rst_s 0 pwl(0 {vdd} 225.005u {vdd} 225.02u 0)
+vrst rst_s 0 pwl(0 0 2u {vdd} 225.005u {vdd} 225.02u 0)
 rrst rst_s rst_req 1k
 xclock clk rst_req phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b chop chop_b cmp_clk preset int_rst int_rst_b vdda 0 clockgen
 
@@ -53,11 +56,6 @@ cw_chop chop 0 8f
 cw_chop_b chop_b 0 8f
 cw_x1p x1p 0 5f
 cw_x1n x1n 0 5f
-
-* The summing nodes have no DC path until the first reset phase, so the operating point needs a
-* starting guess.
-.nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(xint1.vgp)=0.6 v(xint1.vgn)=0.6
-+ v(xint2.sump)=0.6 v(xint2.sumn)=0.6 v(xint1.xota.cmfb)=0.3
 
 .control
 save phi2 x1p x1n
