@@ -71,15 +71,25 @@ aout [drst_req dvalid dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 * ngspice's time and never forces a breakpoint into the past.
 .model logic_model d_cosim simulation="ivlng" delay=100n sim_args=["$ROOT/build/logic/iadc_cosim.vvp"]
 
+* STEP CONTROL
+* Bench-only sources on nodes of their own, touching no circuit node. Their corners put
+* breakpoints at 2, 6, 14, 30, 62, 126, 254 and 510 ns after every clock edge, and
+* ngspice restarts its step small at every breakpoint, so each switching event is
+* entered with a short step. A long step into such an event can make the Newton solve
+* diverge, because the kit's MOS model through OSDI has no voltage limiting.
+vstep_early step_early 0 pulse(0 1 2n 4n 16n 8n 25u)
+rstep_early step_early 0 1g
+vstep_late step_late 0 pulse(0 1 62n 64n 256n 128n 25u)
+rstep_late step_late 0 1g
+
 .control
-save i(vsupply) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
+save i(vsupply) v(xdut.cmp_clk) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 + v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-* Steps are capped at 100 ns, and the configuration runs gear at first order.
-* With longer steps or second order the solver stalled at a clock edge after
-* a few ms, at a different edge for each small change. With the logic in the
-* run ngspice tightens trtol to 1 for every device; the usual 7 is restored.
+* The step cap of 1 us holds between the switching windows. With the logic in
+* the run ngspice tightens trtol to 1 for every device; the usual 7 is restored.
 set xtrtol=7
-tran 1u 14490u 0 100n
+tran 1u 14490u 0 1u
+rusage traniter tranpoints trantime
 
 * CODES
 meas tran t_plus when v(valid)=0.55 rise=1
@@ -135,14 +145,25 @@ let cm1 = 0.5 * (v(xdut.x1p) + v(xdut.x1n)) - v(vcm)
 let cm2 = 0.5 * (v(xdut.x2p) + v(xdut.x2n)) - v(vcm)
 meas tran cm1_start find cm1 at=1700u
 meas tran cm2_start find cm2 at=1700u
+meas tran cm1_end find cm1 at=14450u
+meas tran cm2_end find cm2 at=14450u
 let x1_swing_v = 0.5 * (x1_high - x1_low) + 0.5 * abs(x1_high + x1_low)
 let x2_swing_v = 0.5 * (x2_high - x2_low) + 0.5 * abs(x2_high + x2_low)
 let cm1_start_mv = 1e3 * cm1_start
 let cm2_start_mv = 1e3 * cm2_start
+let cm1_drift_mv = 1e3 * (cm1_end - cm1_start)
+let cm2_drift_mv = 1e3 * (cm2_end - cm2_start)
 
 * SOLVER EFFORT OVER THE 289.8 CYCLES OF THE RUN
 let time_points = length(time)
 let points_per_cycle = time_points / 289.8
+
+* WAVES FOR THE FRAME CHECK
+let cmp_clk = v(xdut.cmp_clk)
+let valid_out = v(valid)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt x1 x2 cm1 cm2 cmp_clk valid_out
 
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"
@@ -151,6 +172,8 @@ echo "x1_swing_v = $&x1_swing_v"
 echo "x2_swing_v = $&x2_swing_v"
 echo "cm1_start_mv = $&cm1_start_mv"
 echo "cm2_start_mv = $&cm2_start_mv"
+echo "cm1_drift_mv = $&cm1_drift_mv"
+echo "cm2_drift_mv = $&cm2_drift_mv"
 echo "time_points = $&time_points"
 echo "points_per_cycle = $&points_per_cycle"
 .endc

@@ -112,8 +112,79 @@ Whole converter bench
   phase edge somewhere in the 14.5 ms run: with gear at second order at 4.75 ms
   (tt), 2.28 ms (ss_hot) and 5.65 ms (ss_cold), and with trap at 12.05 ms (tt),
   while ff_hot ran through. Larger step caps failed sooner (1 us: 0.18 to
-  2.4 ms; 2.5 us: 3.4 us). A node dump at the stop showed a smooth state with
-  no jump and no NaN, and the solver failed for every step down to 1e-19 s. The
-  configuration now runs gear at first order with the 100 ns cap. The root
-  cause is not found yet, and the converter rows that still stop are listed as
-  pending with this reason.
+  2.4 ms; 2.5 us: 3.4 us). The first cut then ran gear at first order with a
+  100 ns cap, which timed out at 60 minutes at three corners.
+- The stops are a Newton solve that diverges at a switching event. The kit's
+  MOS model runs through OSDI without voltage limiting, so the iterate runs
+  off to NaN, and ngspice retries the rejected step from that iterate, so
+  every retry fails too. A dump of every node before a stop at 75.18 us at
+  ss_cold showed the last accepted step at 12 ns while late2_b crossed the
+  threshold of its restoring inverter; the next step had phi2, the chop
+  counter masters and the integrator switches all move at once. We now step
+  the solver across each switching window with breakpoints from bench-only
+  sources (see the attempts below) and run gear at second order with a 1 us
+  cap between the windows.
+- Attempt 1 of the converter run: breakpoints at 2, 6, 14, 30, 62, 126, 254
+  and 510 ns after every clock edge, gear at second order, 1 us cap. tt and
+  ff_hot converted (3412 and 684 at both, 545 time points and 2850 Newton
+  iterations a cycle, 39 CPU-minutes with seven other runs on the machine).
+  ss_cold stopped at 75.18 us and ss_hot at 2650.21 us, both about 200 ns
+  after a clock edge, where the step between the breakpoints at 126 and
+  254 ns had grown to 12 to 24 ns while the late phase rose.
+- Attempt 2: breakpoints every 40 ns from 0 to 480 ns after every edge, and
+  every 100 ns through the supply ramp. ss_cold stopped at 4625.000 us and
+  ff_hot at 11025.000 us, both on a clock edge itself, where the helper's
+  breakpoint fell on the clock source's own.
+- Attempt 3: breakpoints at 2, 6, 14, 30, 62 and 90 ns, every 10 ns from
+  100 ns to 260 ns and at 300 and 510 ns after every edge, and every 100 ns
+  through the supply ramp. All four corners converted: 3412 and 684 at tt,
+  ss_hot and ff_hot, 3413 and 683 at ss_cold. It took 775 to 803 time points
+  and 51 to 54 CPU-minutes a corner, about 210 CPU-minutes for the four, so CI
+  would overrun its 200 CPU-minutes. The sign-off bench keeps the pattern of
+  attempt 1, and the rows at ss_hot and ss_cold are listed as pending with
+  these figures. trap in place of gear with this pattern stopped at
+  8276.49 us at ff_hot, 1.5 us after a clock edge.
+- Tried and dropped: reltol = 1e-3 and trtol = 20 stopped in the supply ramp
+  (3.3 us and 4.0 us); itl4 = 30 changed nothing, because no time point
+  needed ten iterations (the rejected steps come from the truncation-error
+  test); trtol = 1, the XSPICE default, passed the 75.18 us stop but costs
+  about 45% more iterations; kit antenna diodes on every clock generator and
+  comparator node, whose built-in model limits the junction voltage, made the
+  run about three times slower.
+- Found on the way: the middle node of each starved NOR pull-up (sel1_m,
+  sel2_m) swings to -6 V for about 10 ns when phi2 or phi1 falls. The 12 um
+  devices switch within a few ns, and the quasi-static model takes the drain
+  share of the new channel charge from a node of under 1 fF at once. It costs
+  about 30 time points an edge; the circuit is left as it is in this revision.
+- With the logic in the run, 78% of the CPU time is the evaluation of the
+  kit's MOS model (2.2 ms a Newton iteration for about 300 devices), so only
+  fewer time points and iterations cut it.
+
+Block benches
+-------------
+
+- The clock generator bench reached its operating point at ss_cold only
+  through ngspice's transient fallback. The bench started in phi1, where the
+  reset latch and both chop counter masters hold and have two stable states,
+  and the middle nodes of the off stacks carry only leakage (sel2_m came out
+  at 1.28 V on a 1.14 V supply). The supplies, vcm and rst_req now rise from
+  0 V over 2 us, so the operating point is the unpowered circuit. The first
+  phi2 then loads the reset request, and preset clears the counter and sets
+  both comparators' bits.
+- int1_step and int1_offset reached their operating points only through the
+  transient fallback at tt, ss_hot and ss_cold. The summing nodes, the
+  sampling plates and both CMFB capacitors have no DC path with the switches
+  open, and a nodeset is released after the first iterations. Every source
+  now rises from zero (over 2 us, and over 0.2 us in the offset bench, ahead
+  of its first phi1), so these nodes start uncharged and the reset cycles
+  set them. In the offset bench the phases that idle high are referred to
+  vdda, because with those gates at full level over an unpowered supply
+  ss_cold still fell back. Settling moved by at most 0.012 us and the
+  nominal offset by 0.44 uV.
+- The planted fault chop_clear_on_int_rst was not counted as caught, because
+  its ss_cold copy failed in the operating point. With the start from the
+  unpowered circuit it gives chop_errors = 4 (- + + -) at every corner.
+- Gear at second order with vntol = 1e-6 replaced gear at first order with
+  vntol = 1e-7 for every bench: int1_step at tt took 57 CPU-s instead of
+  134 CPU-s, and its settling read 5.74 us instead of 6.12 us. The clock
+  generator rows moved by under 0.2 ns and 0.5 nA.

@@ -110,3 +110,39 @@ it.
        edge that updates code.
      - logic known-answer bench counts one pulse a frame; the self-checking
        logic bench around the model is not built yet (pending)
+
+The first circuit was then read as a designer would, netlists, benches and
+runs together. Its findings F1 to F9 stand in the table below as far as this
+revision covers them; the others stay open for the corner work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The whole-converter run stops on a NaN at a switching event, because
+       the MOS model through OSDI has no voltage limiting and ngspice retries
+       from the failed iterate.
+     - serious
+     - Breakpoints from bench-only sources across every switching window,
+       gear at second order, 1 us cap between the windows; each attempt is in
+       the design notes.
+     - rows conversion_typical, supply_current, conversion and gain_error
+   * - F3
+     - int1_step, int1_offset and clockgen reach their operating points only
+       through the transient fallback, which leaves latches undefined.
+     - moderate
+     - Every source of these benches rises from zero, so the operating point
+       is the unpowered circuit and the circuit's own reset sets the latches.
+     - the sign-off run reports no fallback for these benches
+   * - F5
+     - The planted fault's ss_cold run fails in the operating point, so it is
+       not counted as caught.
+     - moderate
+     - As F3.
+     - faults check of the sign-off run

@@ -3,7 +3,7 @@
 import os
 import sys
 
-from wrdata import BenchDataError, printed_values
+from wrdata import BenchDataError, column, crossings, printed_values, read_table
 
 HALF_SCALE = 2048
 
@@ -30,15 +30,39 @@ def figures(values):
             "offset_lsb": 0.5 * (errors[0] + errors[1])}
 
 
+def decisions(times, cmp_clk, valid, level):
+    """Decisions in each of the two frames that end at the first two valid pulses.
+
+    The comparator fires once a cycle except in the reset phase, whose decision is forced,
+    so a full frame counts its comparator clocks plus one.
+    """
+    ends = crossings(times, valid, level, rising=True)
+    if len(ends) < 2:
+        raise BenchDataError(f"{len(ends)} valid pulses, two frames need two")
+    length = ends[1] - ends[0]
+    fires = crossings(times, cmp_clk, level, rising=True)
+    windows = [(ends[0] - length, ends[0]), (ends[0], ends[1])]
+    if windows[0][0] < times[0]:
+        raise BenchDataError("the first frame starts before the record")
+    return [1 + sum(start < fire <= stop for fire in fires) for start, stop in windows]
+
+
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "run.log")
+    waves = os.path.join(folder, "waves.txt")
     try:
         values = figures(printed_values(path, ("code_plus", "code_minus", "vin_plus", "vin_minus", "vref")))
+        names, columns = read_table(waves)
+        valid = column(columns, "valid_out", waves)
+        counts = decisions(columns[names[0]], column(columns, "cmp_clk", waves), valid, 0.5 * max(valid))
     except BenchDataError as error:
         print(f"adc_result: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
+    print(f"decisions_frame1 = {counts[0]}")
+    print(f"decisions_frame2 = {counts[1]}")
     return 0
 
 

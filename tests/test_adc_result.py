@@ -43,3 +43,36 @@ def test_missing_and_garbled_log_fail(tmp_path):
         printed_values(log, ("code_plus", "code_minus", "vin_plus", "vin_minus", "vref"))
     with pytest.raises(BenchDataError):
         printed_values(tmp_path / "absent.log", ("code_plus",))
+
+
+PERIOD = 50e-6
+
+
+def frames(fires_per_frame=(127, 127), step=1e-6):
+    """Two frames of 128 cycles after a 40-cycle hold; the comparator clock rises at each cycle start."""
+    times = [index * step for index in range(int(300 * PERIOD / step))]
+    fire_times = []
+    start = 40 * PERIOD
+    for count in fires_per_frame:
+        fire_times += [start + (k + 1) * PERIOD for k in range(count)]
+        start += 128 * PERIOD
+    cmp_clk = [1.2 if any(fire <= time < fire + 10e-6 for fire in fire_times) else 0.0 for time in times]
+    ends = [40 * PERIOD + 128 * PERIOD + 2e-6, 40 * PERIOD + 256 * PERIOD + 2e-6]
+    valid = [1.2 if any(end <= time < end + PERIOD for end in ends) else 0.0 for time in times]
+    return times, cmp_clk, valid
+
+
+def test_decisions_known_answer():
+    assert adc_result.decisions(*frames(), 0.6) == [128, 128]
+
+
+@pytest.mark.parametrize("fires, counts", [((126, 127), [127, 128]), ((127, 125), [128, 126])])
+def test_missing_decisions_in_either_frame(fires, counts):
+    assert adc_result.decisions(*frames(fires), 0.6) == counts
+
+
+def test_one_valid_pulse_fails():
+    times, cmp_clk, valid = frames()
+    cut = len(times) * 2 // 3
+    with pytest.raises(BenchDataError):
+        adc_result.decisions(times[:cut], cmp_clk[:cut], valid[:cut], 0.6)
