@@ -9,6 +9,13 @@ VDD vdda 0 PWL(0 0 2u {vdd})
 VCG vdda_cg 0 PWL(0 0 2u {vdd})
 VCM vcm 0 PWL(0 0 2u 0.6)
 
+* STEP CONTROL
+* A bench-only source on a node of its own puts a breakpoint every 10 ns through the
+* supply ramp, where the latches take their states. A long step there can make the
+* Newton solve diverge, because the kit's MOS model through OSDI has no voltage limiting.
+VSTEP step_ramp 0 PULSE(0 1 0 5n 5n 1f 10n 250)
+RSTEP step_ramp 0 1g
+
 * CLOCK AND RESET REQUEST
 * clk rises at 25 us and every 50 us after it. rst_req rises with the supplies and falls
 * 10 ns after the rising edge at 125 us, so the reset phi1 is the one from 100 to 125 us.

@@ -23,8 +23,9 @@ Error budget
 We split the error of a conversion among the sources below and set a block
 target from each share. The measured column is the first cut, from the
 schematic runs named in the last column (`signoff sim`, one run per corner,
-this revision, gear at first order). Where a figure spans corners it is the range over tt, ss_hot,
-ss_cold and ff_hot.
+the revision that first measured them, gear at first order; the converter
+figures are from this revision, gear at second order). Where a figure spans
+corners it is the range over tt, ss_hot, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -75,12 +76,13 @@ ss_cold and ff_hot.
    * - Gain error, total
      - design target +-0.2%
      - specification +-0.5%
-     - not measured: no whole-converter run finished in the sign-off run
+     - -0.10% at tt and ff_hot (adc bench, codes 3412 and 684 at +-0.4 V);
+       -0.02% at ss_cold and -0.10% at ss_hot from a bench copy with denser
+       breakpoints, outside CI
    * - vdda current, total
      - 600 nA
      - bias 80, OTA1 300, OTA2 150, clockgen 60 nA
-     - 0.50 uA at tt over the first frame, from a scratch run that stopped
-       later in the second conversion (trap, 100 ns step cap); 0.65 uA at ff_hot
+     - 0.50 uA at tt over the first frame (adc bench); 0.65 uA at ff_hot
 
 Block targets
 -------------
@@ -113,13 +115,36 @@ Block targets
 Conversion time
 ---------------
 
-One whole-converter run (supply ramp, 32-cycle hold and two conversions,
-289.8 cycles) took 25 CPU-minutes at ff_hot with second-order gear and a
-100 ns step cap, about 5 CPU-seconds a cycle, or 11 CPU-minutes for one
-128-cycle conversion against the plan's 3 minutes. With first-order gear the
-run did not finish in 60 minutes. The budget is restated to 30 CPU-minutes for
-the whole-converter bench until the solver stops are solved; the miss is on
-the pending list.
+The converter bench runs the supply ramp, the 32-cycle hold and two
+conversions, 289.8 cycles in all, with the logic co-simulated. The figures
+below are from runs of the bench outside CI on this machine, one ngspice
+thread each, with seven other runs beside them (schematic, gear at second
+order, reltol = 1e-4, 1 us step cap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Breakpoints after each clock edge
+     - CPU for the run at tt
+     - a cycle
+     - corners that finish
+   * - 2 to 510 ns, doubling (the sign-off bench)
+     - 39 CPU-minutes
+     - 8.1 CPU-s, 545 time points, 2850 Newton iterations
+     - tt, ff_hot
+   * - as above, plus every 10 ns from 100 to 260 ns
+     - 54 CPU-minutes
+     - 11.1 CPU-s, 803 time points, 3360 Newton iterations
+     - all four
+
+One 128-cycle conversion thus takes about 17 CPU-minutes at tt, against the
+plan's 3 CPU-minutes. About 430 of the 545 time points of a cycle fall in the
+first 200 ns after the two clock edges, where the phase drivers, the chop
+counter, the comparator and the integrator switches change one after another.
+78% of the CPU time is the evaluation of the kit's MOS model through OSDI,
+2.2 ms a Newton iteration for about 300 devices, so only fewer time points and
+iterations would cut it. The misses are on the pending list.
 
 What the first cut leaves open
 ------------------------------

@@ -184,6 +184,12 @@ Block benches
 - The planted fault chop_clear_on_int_rst was not counted as caught, because
   its ss_cold copy failed in the operating point. With the start from the
   unpowered circuit it gives chop_errors = 4 (- + + -) at every corner.
+- In the first CI run with gear at second order, the planted fault's copy
+  stopped with timestep too small at 0.32 us at tt, in the supply ramp of the
+  clock generator bench, where steps of up to 250 ns met the latches taking
+  their states. A bench-only source now puts a breakpoint every 10 ns through
+  the ramp. The clock generator rows are unchanged, and the fault gives
+  chop_errors = 4 at every corner.
 - Gear at second order with vntol = 1e-6 replaced gear at first order with
   vntol = 1e-7 for every bench: int1_step at tt took 57 CPU-s instead of
   134 CPU-s, and its settling read 5.74 us instead of 6.12 us. The clock
