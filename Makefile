@@ -18,7 +18,7 @@ $(LOGIC): rtl/iadc_cosim.sv rtl/iadc_logic.sv
 # one conversion pair at the typical corner
 adc: logic
 	signoff sim $(CONFIG) adc --corner $(CORNER) | tee build/adc.log
-	@grep -h -E '^ *(code_plus|code_minus|code_error_lsb|gain_error_pct|supply_current_ua) *=' build/adc.log
+	@grep -o -E '(code_plus|code_minus|code_error_lsb|gain_error_pct|supply_current_ua|decisions_frame[12])=[^,]*' build/adc.log
 
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

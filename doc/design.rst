@@ -144,7 +144,10 @@ first 200 ns after the two clock edges, where the phase drivers, the chop
 counter, the comparator and the integrator switches change one after another.
 78% of the CPU time is the evaluation of the kit's MOS model through OSDI,
 2.2 ms a Newton iteration for about 300 devices, so only fewer time points and
-iterations would cut it. The misses are on the pending list.
+iterations would cut it. The misses are on the pending list. The whole CI
+run of revision 79b123a (`bash .ci/run` on a clean clone, two converter runs
+that stop early at the slow corners) took 109.5 CPU-minutes of user time and
+40 minutes on 8 cores.
 
 What the first cut leaves open
 ------------------------------

@@ -43,39 +43,59 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-The figures come from `signoff run signoff/iadc.toml` on this revision (run
-in the work tree on 2026-12-23, one run per corner, schematic netlists with
-estimated wire loads; the first OTA is not drawn yet, so no figure comes from
-an extracted layout, and the model is not built yet). Corners: tt (1.2 V,
-27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C), ff_hot (1.32 V, 70 C).
+The figures come from the clean-clone CI run of revision 79b123a
+(`bash .ci/run` with an empty HOME, on 2026-12-23), whose `signoff run
+signoff/iadc.toml` ended `SIGNOFF OPEN`. The run took 40 minutes on 8 cores
+and 109.5 CPU-minutes of user time. The revision that carries this README
+changes only documents and the Makefile's `adc` target. Every figure comes
+from the schematic netlists with estimated wire loads. The first OTA is not
+drawn yet, so no figure comes from an extracted layout, and the model is not
+built yet. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V,
+0 C), ff_hot (1.32 V, 70 C). The table is written by
+`scripts/results_table.py` from the run's `spec/values.csv`. input_noise is
+an estimate from schematic .noise plus kT/C.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| supply_current (uA) | <= 1.5 at tt | not measured: run timed out | | | | schematic |
-| conversion_typical, conversion (LSB) | <= 12 | not measured: run timed out | timed out | timestep too small at 1.73 ms | timed out | schematic |
-| gain_error (%) | +-0.5 | not measured | | | | schematic |
-| ota1_dc_gain (dB) | >= 60 | 74.5 | 71.8 | 75.1 | 72.0 | schematic |
-| ota1_phase_margin (deg) | >= 55 | 87.0 | 88.3 | 90.7 | 86.6 | schematic |
-| ota2_phase_margin (deg) | >= 55 | 85.4 | 85.7 | 85.7 | 85.3 | schematic |
-| int1_settling (us) | <= 20 | 6.12 | 7.10 | 6.49 | 5.96 | schematic |
-| int1_residual_offset (uV), 10 samples a corner | +-300 | -89.6 to +121.6 over all 40 samples | | | | schematic |
-| input_noise (uV rms), stretch | <= 40 | 33.2 | 37.0 | 34.3 | 34.6 | estimate from schematic .noise plus kT/C |
-| phase_gap, min/max (ns) | 50 to 1000 | 127.7/128.4 | 185.7/186.6 | 158.3/159.0 | 105.0/105.6 | schematic |
-| early_lead (ns) | >= 20 | 36.9 | 54.2 | 44.4 | 31.8 | schematic |
-| chop_start (cycles wrong) | 0 | 0 | 0 | 0 | 0 | schematic |
-| first_decision (frames lost) | 0 | 0 | 0 | 0 | 0 | schematic |
-| clockgen_current (nA) | <= 60 | 48.9 | | | | schematic |
-| inl, inl_stretch, model_agreement | | not built (model) | | | | |
-| logic_bench, logic_flow rows | | not built | | | | |
+| supply_current (uA) | <= 1.5 | 0.4976 |  |  |  | schematic |
+| conversion_typical (LSB) | <= 12 | 1.34 |  |  |  | schematic |
+| conversion (LSB) | <= 12 | no figure | no figure | no figure | no figure | none |
+| gain_error (%) | -0.5 to 0.5 | no figure | no figure | no figure | no figure | none |
+| ota1_dc_gain (dB) | >= 60 | 74.45 | 71.78 | 75.14 | 72 | schematic |
+| ota1_phase_margin (deg) | >= 55 | 86.97 | 88.27 | 90.71 | 86.63 | schematic |
+| int1_settling (us) | <= 20 | 5.743 | 6.723 | 6.129 | 5.58 | schematic |
+| int1_residual_offset (uV) | -300 to 300 | -66.38 to 95.41 (10 samples) | -83.87 to 105.7 (10 samples) | -50.78 to 89.53 (10 samples) | -100.1 to 130.4 (10 samples) | schematic |
+| ota2_phase_margin (deg) | >= 55 | 85.4 | 85.74 | 85.73 | 85.26 | schematic |
+| inl (% FS) | <= 0.05 |  | no figure |  |  | none |
+| inl_stretch (stretch) (% FS) | <= 0.02 |  | no figure |  |  | none |
+| model_agreement (LSB) | <= 4 | no figure | no figure | no figure |  | none |
+| input_noise (stretch) (uV rms) | <= 40 | 33.21 | 37.03 | 34.28 | 34.6 | schematic |
+| logic_bench_failures (checks) | <= 0 | no figure |  |  |  | none |
+| logic_reset_unknowns (outputs) | <= 0 | no figure |  |  |  | none |
+| flow_setup_slack_slow (ns) | >= 0 | no figure |  |  |  | none |
+| flow_hold_slack_slow (ns) | >= 0 | no figure |  |  |  | none |
+| flow_setup_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
+| flow_hold_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
+| flow_route_violations (violations) | <= 0 | no figure |  |  |  | none |
+| phase_gap (ns) | >= 50 | 127.8 | 185.7 | 158.3 | 105 | schematic |
+| phase_gap_max (ns) | <= 1000 | 128.5 | 186.6 | 159.1 | 105.7 | schematic |
+| early_lead (ns) | >= 20 | 36.89 | 54.32 | 44.55 | 31.78 | schematic |
+| chop_start (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| first_decision (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| clockgen_current (nA) | <= 60 | 48.67 |  |  |  | schematic |
 
-The whole-converter run is the open item: with the solver settings that
-finish it at one corner it stops at another, and the sign-off run above gives
-no converter figure. That run ended `SIGNOFF FAIL`. The pending list was then
-written from its failures, and the CI run of this revision prints the verdict
-with that list; nothing here is signed off.
-
-Figures not met and parts not built yet are listed, with their reasons, in
-`signoff/pending`, which CI prints.
+A row that stops at one corner has no entry in the run's values at any
+corner. For conversion and gain_error the converter bench of the same run
+printed 1.34 LSB and -0.098% at tt and at ff_hot (codes 3412 and 684 at
++0.4 V and -0.4 V, ideal 3413.3 and 682.7), 128 decisions in each frame, and
+0.498 uA of vdda current over the first frame at tt. The bench stops at
+ss_hot and ss_cold with ngspice's timestep too small, a Newton solve that
+diverges at a switching event with the kit's MOS model through OSDI. A copy of the bench with denser breakpoints converts at
+all four corners (codes 3412 and 684, and 3413 and 683 at ss_cold) but takes
+51 to 54 CPU-minutes a corner, so CI runs the cheaper pattern and the rows at
+the slow corners are on the pending list with those figures. Figures not met
+and parts not built yet are listed, with their reasons, in `signoff/pending`,
+which CI prints.
 
 ## Files
 
@@ -84,7 +104,7 @@ Figures not met and parts not built yet are listed, with their reasons, in
 | `analog/` | One SPICE subcircuit a block: bias, ota1, ota2, comparator, clockgen (the leaf cells), integrator1, integrator2, modulator |
 | `rtl/` | Conversion logic in SystemVerilog, and the shell that runs it in ngspice through d_cosim |
 | `benches/` | ngspice decks, one a bench |
-| `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes) |
+| `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), and the generator of the results table |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Design note with the error budget, design review table, design notes |
