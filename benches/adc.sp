@@ -163,7 +163,7 @@ let cmp_clk = v(xdut.cmp_clk)
 let valid_out = v(valid)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt x1 x2 cm1 cm2 cmp_clk valid_out
+wrdata waves.txt cmp_clk valid_out
 
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"

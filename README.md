@@ -46,8 +46,9 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 The figures come from the clean-clone CI run of revision 79b123a
 (`bash .ci/run` with an empty HOME, on 2026-12-23), whose `signoff run
 signoff/iadc.toml` ended `SIGNOFF OPEN`. The run took 40 minutes on 8 cores
-and 109.5 CPU-minutes of user time. The revision that carries this README
-changes only documents and the Makefile's `adc` target. Every figure comes
+and 109.5 CPU-minutes of user time. The revisions after it change only documents,
+the Makefile's `adc` target and the columns that the converter bench writes
+after its run. Every figure comes
 from the schematic netlists with estimated wire loads. The first OTA is not
 drawn yet, so no figure comes from an extracted layout, and the model is not
 built yet. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V,
