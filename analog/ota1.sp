@@ -2,14 +2,21 @@
 
 * BIAS
 * The ib pin feeds a cascode replica stacked on the reference diode, so ib itself is the NMOS
-* cascode gate. The replica runs at four times the cascode density, which leaves the sinks about
-* 50 mV of Vds above their own gate voltage.
-XMCR ib ib nref vss sg13_lv_nmos w=1u l=2u  $ cascode replica, quarter W/L of the cascode
+* cascode gate. The replica runs at the cascode's own density, which gives the sinks about 40 mV
+* of Vds above their own gate voltage (0.20 V at ff_hot, 0.34 V at ss_hot) and leaves the rest
+* to the swing.
+XMCR ib ib nref vss sg13_lv_nmos w=2u l=1u  $ cascode replica, cascode W/L at the same current
 XMREF nref nref vss vss sg13_lv_nmos w=0.3u l=10u ng=2  $ reference diode 50 nA, sink density
 XMTAIL tail nref vss vss sg13_lv_nmos w=0.6u l=10u ng=4  $ tail 100 nA, four reference fingers
 XMBN1 vbp nref vss vss sg13_lv_nmos w=0.15u l=10u  $ 25 nA to the source diode, one finger
 XMBP1 bp1 vbp vdda vdda sg13_lv_pmos w=0.15u l=10u  $ source diode, quarter W/L as a stack of two
 XMBP2 vbp vbp bp1 vdda sg13_lv_pmos w=0.15u l=10u  $ second half of the diode stack
+
+* CASCODE GATE LINE
+* A separate diode puts the cascode gates about 0.15 V above the source gates, so the sources keep
+* 0.16 to 0.20 V of Vsd and the cascodes stay saturated with the output 0.18 V above vcm at 1.14 V.
+XMBN2 vbc nref vss vss sg13_lv_nmos w=0.15u l=10u  $ 25 nA to the cascode gate diode, one finger
+XMBC vbc vbc vdda vdda sg13_lv_pmos w=0.15u l=5u  $ cascode gate diode, sized for 60 dB at +-0.18 V at ss_hot
 
 * INPUT CHOPPER
 XSI1N inp chop gp vss sg13_lv_nmos w=0.3u l=0.13u  $ straight, inputs at 0.6 V
@@ -35,14 +42,12 @@ XSU3 f1 chop xp vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
 XSU4 f2 chop xn vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
 
 * CASCODES
-* The PMOS cascodes share the source gate line. A weak-inversion cascode under a strong-inversion
-* source leaves the source about 0.3 V of Vsd, above its 0.25 V saturation voltage at ss_hot. Their
-* bulk stays on vdda, because the body effect takes that Vsd back from the output swing.
 * The cascodes sit outside the choppers. A Vth mismatch between them shifts the folding nodes, and
 * the source and input-pair output conductance turn that into an offset that is not chopped, so the
-* PMOS pair is drawn with 16 um2 of gate each.
-XMCP1 outp vbp xp vdda sg13_lv_pmos w=8u l=2u  $ cascode, weak inversion, large against unchopped offset
-XMCP2 outn vbp xn vdda sg13_lv_pmos w=8u l=2u  $ cascode, matched half
+* PMOS pair is drawn with 16 um2 of gate each. Their bulk stays on vdda, because the body effect
+* would take Vsd from the output swing.
+XMCP1 outp vbc xp vdda sg13_lv_pmos w=8u l=2u  $ cascode, weak inversion, large against unchopped offset
+XMCP2 outn vbc xn vdda sg13_lv_pmos w=8u l=2u  $ cascode, matched half
 XMCN1 outp ib yp vss sg13_lv_nmos w=4u l=2u  $ cascode, weak inversion, l=2u for gm ro
 XMCN2 outn ib yn vss sg13_lv_nmos w=4u l=2u  $ cascode, matched half
 

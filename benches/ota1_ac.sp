@@ -54,33 +54,25 @@ lholdp holdp vgn 1e16
 rholdn outn holdn 1g
 lholdn holdn vgp 1e16
 
+* A current through each 1 Gohm offsets the held summing node from its output, 1 V for each nA.
+* The operating points here converge only by gmin stepping, and a series source spoils that.
+ishiftp 0 holdp 0
+ishiftn 0 holdn 0
+
 * The sense capacitors leave the sink gates without a DC path in either static phase. A source
 * through an inductor sets them as the settled refresh does, v(cmfb) - v(nref) = cm - vcm.
 ecm cmhold 0 poly(4) outp 0 outn 0 xota.nref 0 vcm 0 0 0.5 0.5 1 -1
 lcm cmhold xota.cmfb 1e16
 
+* The operating points start with the outputs and summing nodes at vcm. Without it, gmin
+* stepping at ss_cold may fail, or find a latched state with the outputs held apart.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(vgp)=0.6 v(vgn)=0.6 v(gatep)=0.6 v(gaten)=0.6
+
 * SECOND INTEGRATOR LOAD
-* Equivalent sampling branch of the second integrator: Cs2 = 6 x 25 fF per side, sampled in phi1.
-* In phi2 its top plate goes to vcm, which stands in for the second summing node.
-.subckt sample_load x vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdda vss
-xs1n x phi1 bot vss sg13_lv_nmos w=0.3u l=0.13u
-xs1p x phi1_b bot vdda sg13_lv_pmos w=0.3u l=0.13u
-xs2n bot phi2 vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xs2p bot phi2_b vcm vdda sg13_lv_pmos w=0.3u l=0.13u
-xc1 top bot cap_cmim w=4.04u l=4.04u
-xc2 top bot cap_cmim w=4.04u l=4.04u
-xc3 top bot cap_cmim w=4.04u l=4.04u
-xc4 top bot cap_cmim w=4.04u l=4.04u
-xc5 top bot cap_cmim w=4.04u l=4.04u
-xc6 top bot cap_cmim w=4.04u l=4.04u
-cbottom bot vss 18f
-xt1n top phi1e vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xt1p top phi1e_b vcm vdda sg13_lv_pmos w=0.3u l=0.13u
-xt2n top phi2 vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xt2p top phi2_b vcm vdda sg13_lv_pmos w=0.3u l=0.13u
-.ends sample_load
-xloadp outp vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdda 0 sample_load
-xloadn outn vcm phi1 phi1_b phi1e phi1e_b phi2 phi2_b vdda 0 sample_load
+* The second integrator's own switch and capacitor network samples x1 in phi1. Its summing nodes
+* and outputs sit at vcm, where the second OTA holds them.
+.include analog/integrator2.sp
+xload outp outn refp refn vcm vcm vcm vcm vcm bit bit_b phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b int_rst int_rst_b vdda 0 integrator2_network
 
 .control
 save outp outn vgp vgn gatep gaten vdda
@@ -113,5 +105,33 @@ ac dec 20 10 100meg
 let loop = -(v(vgp) - v(vgn)) / (v(gatep) - v(gaten))
 let gain = (v(outp) - v(outn)) / (v(gatep) - v(gaten))
 wrdata loop_phi2.txt loop gain
+
+* GAIN OVER THE SWING
+* Offsets in the DC hold paths put the outputs at +0.18 V and -0.18 V per side, in each phase.
+foreach phase phi2 phi1
+  strcmp other $phase phi2
+  if $other <> 0
+    alter vph1 dc = $vhigh
+    alter vph1b dc = 0
+    alter vph2 dc = 0
+    alter vph2b dc = $vhigh
+  end
+  foreach side plus minus
+    let shift = -0.18n
+    strcmp other $side plus
+    if $other <> 0
+      let shift = 0.18n
+    end
+    let opposite = -shift
+    alter ishiftp dc = $&shift
+    alter ishiftn dc = $&opposite
+    op
+    let swing_v = v(outp) - v(outn)
+    echo "swing_{$phase}_{$side}_v = $&swing_v"
+    ac dec 10 10 100
+    let gain = (v(outp) - v(outn)) / (v(gatep) - v(gaten))
+    wrdata swing_{$phase}_{$side}.txt gain
+  end
+end
 .endc
 .end

@@ -8,6 +8,7 @@ import sys
 from wrdata import BenchDataError, complex_columns
 
 PHASES = ("phi1", "phi2")
+SIDES = ("plus", "minus")
 
 
 def unwrapped_phase_deg(values):
@@ -66,10 +67,24 @@ def figures(folder):
     return result
 
 
+def swing_figures(folder):
+    """Low-frequency gain with the outputs held apart, in each phase and each sign of the swing."""
+    result = {}
+    for phase in PHASES:
+        for side in SIDES:
+            path = os.path.join(folder, f"swing_{phase}_{side}.txt")
+            _, vectors = complex_columns(path, ("gain",))
+            result[f"gain_swing_{phase}_{side}_db"] = 20.0 * math.log10(abs(vectors["gain"][0]))
+    result["gain_swing_db"] = min(result.values())
+    return result
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         values = figures(folder)
+        if "--swing" in sys.argv[1:]:
+            values.update(swing_figures(folder))
     except BenchDataError as error:
         print(f"loop_margin: {error}", file=sys.stderr)
         return 1

@@ -84,3 +84,41 @@ def test_missing_vector_fails(tmp_path):
     (tmp_path / "loop_phi2.txt").write_text(text)
     with pytest.raises(BenchDataError):
         loop_margin.figures(tmp_path)
+
+
+def write_gain(path, gain_db):
+    with open(path, "w") as handle:
+        handle.write(" frequency gain gain\n")
+        for step in range(21):
+            frequency = 10 * 10 ** (step / 10)
+            gain = 10 ** (gain_db / 20) / (1 + 1j * frequency / 1e3)
+            handle.write(f" {frequency:.8e} {gain.real:.8e} {gain.imag:.8e}\n")
+
+
+@pytest.mark.parametrize("worst", ["swing_phi1_plus", "swing_phi2_minus"])
+def test_swing_gain_takes_the_worst_case(tmp_path, worst):
+    for phase in ("phi1", "phi2"):
+        for side in ("plus", "minus"):
+            name = f"swing_{phase}_{side}"
+            write_gain(tmp_path / f"{name}.txt", 58.0 if name == worst else 66.0)
+    values = loop_margin.swing_figures(tmp_path)
+    assert values["gain_swing_db"] == pytest.approx(58.0, abs=0.01)
+    assert values[f"gain_{worst}_db"] == pytest.approx(58.0, abs=0.01)
+
+
+def test_swing_missing_case_fails(tmp_path):
+    for side in ("plus", "minus"):
+        write_gain(tmp_path / f"swing_phi1_{side}.txt", 66.0)
+    write_gain(tmp_path / "swing_phi2_plus.txt", 66.0)
+    with pytest.raises(BenchDataError):
+        loop_margin.swing_figures(tmp_path)
+
+
+def test_swing_garbled_file_fails(tmp_path):
+    for phase in ("phi1", "phi2"):
+        for side in ("plus", "minus"):
+            write_gain(tmp_path / f"swing_{phase}_{side}.txt", 66.0)
+    text = (tmp_path / "swing_phi2_plus.txt").read_text().replace("e+", "x+", 2)
+    (tmp_path / "swing_phi2_plus.txt").write_text(text)
+    with pytest.raises(BenchDataError):
+        loop_margin.swing_figures(tmp_path)
