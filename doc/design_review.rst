@@ -133,6 +133,14 @@ revision covers them; the others stay open for the corner work.
        gear at second order, 1 us cap between the windows; each attempt is in
        the design notes.
      - rows conversion_typical, supply_current, conversion and gain_error
+   * - F2
+     - The first OTA's gain with the outputs 0.18 V off vcm is 46 dB at
+       ss_hot, because the PMOS cascodes share the sources' gate line.
+     - serious
+     - The PMOS cascodes have their own gate line from a diode, and the NMOS
+       replica runs at the cascode's density (design notes).
+     - row ota1_gain_swing at every corner (64.0 to 71.3 dB from signoff sim
+       of ota1_ac on the schematic)
    * - F3
      - int1_step, int1_offset and clockgen reach their operating points only
        through the transient fallback, which leaves latches undefined.
@@ -140,6 +148,13 @@ revision covers them; the others stay open for the corner work.
      - Every source of these benches rises from zero, so the operating point
        is the unpowered circuit and the circuit's own reset sets the latches.
      - the sign-off run reports no fallback for these benches
+   * - F4
+     - ota1_ac loads the first OTA with a stand-in copy of the second
+       integrator's sampling branch rather than the network itself.
+     - moderate
+     - The bench instantiates the second integrator's switch and capacitor
+       network, with its summing nodes and outputs at vcm.
+     - row ota1_phase_margin (86.7 to 91.4 deg, unity gain 290 to 584 kHz)
    * - F5
      - The planted fault's ss_cold run fails in the operating point, so it is
        not counted as caught.
