@@ -15,8 +15,9 @@ XMBP2 vbp vbp bp1 vdda sg13_lv_pmos w=0.15u l=10u  $ second half of the diode st
 * CASCODE GATE LINE
 * A separate diode puts the cascode gates about 0.15 V above the source gates, so the sources keep
 * 0.16 to 0.20 V of Vsd and the cascodes stay saturated with the output 0.18 V above vcm at 1.14 V.
-XMBN2 vbc nref vss vss sg13_lv_nmos w=0.15u l=10u  $ 25 nA to the cascode gate diode, one finger
-XMBC vbc vbc vdda vdda sg13_lv_pmos w=0.15u l=5u  $ cascode gate diode, sized for 60 dB at +-0.18 V at ss_hot
+XMBN2 vbc nref bn2 vss sg13_lv_nmos w=0.15u l=10u  $ 12.5 nA to the cascode gate diode, a stack of two fingers
+XMBN3 bn2 nref vss vss sg13_lv_nmos w=0.15u l=10u  $ second half of the stack
+XMBC vbc vbc vdda vdda sg13_lv_pmos w=0.15u l=10u  $ cascode gate diode, sized for 60 dB at +-0.18 V at ss_hot
 
 * INPUT CHOPPER
 XSI1N inp chop gp vss sg13_lv_nmos w=0.3u l=0.13u  $ straight, inputs at 0.6 V

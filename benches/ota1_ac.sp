@@ -64,9 +64,12 @@ ishiftn 0 holdn 0
 ecm cmhold 0 poly(4) outp 0 outn 0 xota.nref 0 vcm 0 0 0.5 0.5 1 -1
 lcm cmhold xota.cmfb 1e16
 
-* The operating points start with the outputs and summing nodes at vcm. Without it, gmin
-* stepping at ss_cold may fail, or find a latched state with the outputs held apart.
+* The operating points start with the outputs and summing nodes at vcm, and 100 Tohm from every
+* node gives the capacitor plates between open switches a DC level. Without them gmin stepping
+* failed at ss_hot and ss_cold, or found a latched state with the outputs held apart. The 10 fA
+* a volt is far below the gate tunnelling at the summing nodes.
 .nodeset v(outp)=0.6 v(outn)=0.6 v(vgp)=0.6 v(vgn)=0.6 v(gatep)=0.6 v(gaten)=0.6
+.option rshunt=1e14
 
 * SECOND INTEGRATOR LOAD
 * The second integrator's own switch and capacitor network samples x1 in phi1. Its summing nodes

@@ -34,22 +34,28 @@ Bias and first OTA
   lines (ota1_ac with the outputs held 0.18 V off vcm), 60 to 67 dB came back
   at ss_hot with the PMOS cascode gates 0.58 to 0.66 V and the NMOS cascode
   gates 0.40 to 0.48 V, and ff_hot wanted the NMOS gates at or below 0.45 V.
-- The PMOS cascodes now have their own gate line from a diode fed by a 25 nA
-  leg, and the NMOS replica runs at the cascode's density. A long narrow
+- The PMOS cascodes now have their own gate line from a diode fed by a
+  12.5 nA leg, and the NMOS replica runs at the cascode's density. A long narrow
   diode (0.15 um / 4 to 12 um) tracks the threshold, not the sources'
   overdrive, so no one length suits every corner; a wide one (0.45 to 0.9 um
   by 10 um) gave 0.16 to 0.20 V above the source gates, which starved the
-  sources at ss_cold (58.7 to 61.4 dB). 0.15 um / 5 um with the replica at
-  2 um / 1 um gave 64.0 dB at ss_cold, 64.6 dB at ss_hot, 69.5 dB at ff_hot
-  and 71.3 dB at tt over the swing (signoff sim of ota1_ac, schematic). The
-  DC gain at the centre fell from 71.8 to 70.1 dB at ff_hot, still above the
-  plan's 70 dB. The row ota1_gain_swing holds 60 dB at every corner.
+  sources at ss_cold (58.7 to 61.4 dB). 0.15 um / 5 um at 25 nA with the
+  replica at 2 um / 1 um gave 64.0 dB at ss_cold, 64.6 dB at ss_hot, 69.5 dB
+  at ff_hot and 71.3 dB at tt over the swing. A 25 nA leg put the OTA at
+  307 nA with its reference, over the 300 nA budget, so the leg became a
+  stack of two fingers at 12.5 nA and the diode 0.15 um / 10 um, at the same
+  density: 63.9, 64.6, 69.5 and 71.3 dB (signoff sim of ota1_ac, schematic).
+  The DC gain at the centre fell from 71.8 to 70.1 dB at ff_hot, still above
+  the plan's 70 dB. The row ota1_gain_swing holds 60 dB at every corner.
 - The ota1_ac operating points converge only by gmin stepping. A 0 V source
   in the hold path, meant for the swing offset, made ss_hot fail, and with
   the new bias line ss_cold failed too, or found a latched state with the
   outputs 1.1 V apart. The bench now sets the outputs and summing nodes to
   vcm with a nodeset and offsets the hold path by a current through its
-  1 Gohm resistor.
+  1 Gohm resistor. Halving the new bias leg made the phi1 swing case fail
+  again at ss_hot, so the bench also puts 100 Tohm from every node to
+  ground (rshunt), which gives the capacitor plates between open switches a
+  DC level. The figures moved by under 0.05 dB.
 - The SC common-mode loop has no DC path, so the AC benches found false
   operating points (output common mode at +543 mV, once at -60 V) through a
   high-gain hold loop. A linear bench-only source behind a very large inductor

@@ -139,7 +139,7 @@ revision covers them; the others stay open for the corner work.
      - serious
      - The PMOS cascodes have their own gate line from a diode, and the NMOS
        replica runs at the cascode's density (design notes).
-     - row ota1_gain_swing at every corner (64.0 to 71.3 dB from signoff sim
+     - row ota1_gain_swing at every corner (63.9 to 71.3 dB from signoff sim
        of ota1_ac on the schematic)
    * - F3
      - int1_step, int1_offset and clockgen reach their operating points only
@@ -154,7 +154,8 @@ revision covers them; the others stay open for the corner work.
      - moderate
      - The bench instantiates the second integrator's switch and capacitor
        network, with its summing nodes and outputs at vcm.
-     - row ota1_phase_margin (86.7 to 91.4 deg, unity gain 290 to 584 kHz)
+     - row ota1_phase_margin (86.7 to 91.4 deg from signoff sim of ota1_ac on
+       the schematic)
    * - F5
      - The planted fault's ss_cold run fails in the operating point, so it is
        not counted as caught.
