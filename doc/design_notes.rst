@@ -41,8 +41,9 @@ Bias and first OTA
   by 10 um) gave 0.16 to 0.20 V above the source gates, which starved the
   sources at ss_cold (58.7 to 61.4 dB). 0.15 um / 5 um at 25 nA with the
   replica at 2 um / 1 um gave 64.0 dB at ss_cold, 64.6 dB at ss_hot, 69.5 dB
-  at ff_hot and 71.3 dB at tt over the swing. A 25 nA leg put the OTA at
-  307 nA with its reference, over the 300 nA budget, so the leg became a
+  at ff_hot and 71.3 dB at tt over the swing. A 25 nA leg would put the OTA at
+  about 307 nA with its reference (282 nA before it), over the 300 nA
+  budget, so the leg became a
   stack of two fingers at 12.5 nA and the diode 0.15 um / 10 um, at the same
   density: 63.9, 64.6, 69.5 and 71.3 dB (signoff sim of ota1_ac, schematic).
   The DC gain at the centre fell from 71.8 to 70.1 dB at ff_hot, still above
