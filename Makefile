@@ -4,7 +4,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iadc_cosim.vvp
 
-.PHONY: all logic adc bench test unit signoff clean
+.PHONY: all logic adc offsets bench test unit signoff clean
 
 all: logic
 
@@ -15,13 +15,56 @@ $(LOGIC): rtl/iadc_cosim.sv rtl/iadc_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# the script reads the schematic, so the first OTA is drawn again on every run
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/ota1.py build/layout/ota1.gds
+
 # one conversion pair at the typical corner
-adc: logic
+adc: logic layout
 	signoff sim $(CONFIG) adc --corner $(CORNER) | tee build/adc.log
 	@grep -o -E '(code_plus|code_minus|code_error_lsb|gain_error_pct|supply_current_ua|decisions_frame[12])=[^,]*' build/adc.log
 
-bench: logic
+# The converter at tt with the comparator's input offset at +5 mV and at -5 mV. A source at the
+# comparator input goes into copies of the modulator and the converter bench, and the two runs
+# go side by side.
+OFFSET := build/offset
+offsets: logic layout
+	mkdir -p $(OFFSET)
+	sed -e 's/^\.subckt modulator /.subckt modulator_offset /' -e 's/^xcmp x2p /xcmp x2p_offset /' \
+	    -e '/^xcmp /a voffset x2p_offset x2p {cmp_offset}' analog/modulator.sp > $(OFFSET)/modulator_offset.sp
+	cp signoff/iadc.toml $(OFFSET)/offset.toml
+	for case in plus:5m minus:-5m; do name=$${case%%:*}; value=$${case#*:}; \
+	    sed -e 's#^\.include analog/modulator.sp#.include $(OFFSET)/modulator_offset.sp#' \
+	        -e 's/ modulator$$/ modulator_offset/' -e "s/^\.param vin_plus=/.param cmp_offset=$$value\n&/" \
+	        benches/adc.sp > $(OFFSET)/adc_offset_$$name.sp; \
+	    printf '\n[[bench]]\nname = "adc_offset_%s"\ndeck = "%s"\npost = "python3 scripts/adc_result.py"\nminutes = 90\n' \
+	        $$name $(OFFSET)/adc_offset_$$name.sp >> $(OFFSET)/offset.toml; done
+	signoff sim $(OFFSET)/offset.toml adc_offset_plus --corner tt > $(OFFSET)/plus.log 2>&1 & \
+	signoff sim $(OFFSET)/offset.toml adc_offset_minus --corner tt > $(OFFSET)/minus.log 2>&1; wait
+	@for name in plus minus; do echo "offset $$name: $$(grep -o -E '(code_plus|code_minus|code_error_lsb|decisions_frame[12])=[^,]*' $(OFFSET)/$$name.log | tr '\n' ' ')"; done
+
+bench: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Outside CI: the block benches once at the crossings of the supply and temperature ranges, and
+# the review runs. Every step runs even if one before it failed, and the target fails at the end.
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_CORNERS := ss_cold,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs
+CROSSINGS_OUT ?= build/crossings
+
+.PHONY: crossings
+crossings:
+	mkdir -p $(CROSSINGS_OUT)
+	rm -f $(CROSSINGS_OUT)/failed
+	signoff sim $(CROSSINGS_CONFIG) ota1_ac int1_step ota2_ac clockgen noise --corner $(CROSSINGS_CORNERS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/blocks > $(CROSSINGS_OUT)/blocks.log 2>&1 || echo blocks >> $(CROSSINGS_OUT)/failed
+	signoff sim $(CROSSINGS_CONFIG) int1_offset --corner $(CROSSINGS_CORNERS) --samples 10 -j 2 --out $(CROSSINGS_OUT)/offset > $(CROSSINGS_OUT)/offset.log 2>&1 || echo offset >> $(CROSSINGS_OUT)/failed
+	signoff sim $(CROSSINGS_CONFIG) int1_step_worst --corner ss_hot,ss_cold -j 2 --out $(CROSSINGS_OUT)/worst_start > $(CROSSINGS_OUT)/worst_start.log 2>&1 || echo worst_start >> $(CROSSINGS_OUT)/failed
+	signoff sim $(CROSSINGS_CONFIG) int2_vcm_switches --corner ss_cold --out $(CROSSINGS_OUT)/vcm_switches > $(CROSSINGS_OUT)/vcm_switches.log 2>&1 || echo vcm_switches >> $(CROSSINGS_OUT)/failed
+	signoff sim $(CROSSINGS_CONFIG) int1_step_cm --corner ss_cold --at vin_cm=0.5,0.6,0.7 -j 2 --out $(CROSSINGS_OUT)/input_cm > $(CROSSINGS_OUT)/input_cm.log 2>&1 || echo input_cm >> $(CROSSINGS_OUT)/failed
+	cat $(CROSSINGS_OUT)/blocks.log $(CROSSINGS_OUT)/offset.log $(CROSSINGS_OUT)/worst_start.log $(CROSSINGS_OUT)/vcm_switches.log $(CROSSINGS_OUT)/input_cm.log
+	test ! -e $(CROSSINGS_OUT)/failed
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
@@ -30,7 +73,7 @@ $(VENV)/bin/pytest:
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff

@@ -82,13 +82,4 @@ XSS2P rnb phi2_b outn vdda sg13_lv_pmos w=0.3u l=0.13u  $ share with the output
 XSS3 rpt phi2 cmfb vss sg13_lv_nmos w=0.15u l=0.13u  $ share with the sink gates
 XSS4 rnt phi2 cmfb vss sg13_lv_nmos w=0.15u l=0.13u  $ share with the sink gates
 
-* PARASITIC ESTIMATES
-cbp_ccp outp vss 6f  $ bottom plate of the sense capacitor, 12%
-cbp_ccn outn vss 6f  $ bottom plate of the sense capacitor, 12%
-cbp_crp rpb vss 6f  $ bottom plate of the refresh capacitor, 12%
-cbp_crn rnb vss 6f  $ bottom plate of the refresh capacitor, 12%
-cw_cmfb cmfb vss 3f  $ wire to the sink gates
-cw_outp outp vss 5f  $ output wire
-cw_outn outn vss 5f  $ output wire
-
 .ends ota1
