@@ -191,6 +191,36 @@ Whole converter bench
   kit's MOS model (2.2 ms a Newton iteration for about 300 devices), so only
   fewer time points and iterations cut it.
 
+First OTA layout
+----------------
+
+- The first DRC run failed on Metal1 area (M1.d), because 0.29 um via pads on
+  0.16 um strips were too small, on Metal2 and Metal3 spacing (M2.b, M3.b),
+  because 0.4 um pads at a 0.5 um pitch came too close, and on an NWell notch
+  (NW.b), because the row's NWell was sized from a piece of Activ instead of
+  the device's whole extent. The pads are now 0.32 um on Metal1 and 0.29 um
+  above, with 0.4 um kept only where a pad passes a capacitor's via stack
+  through, and the NWell covers every device of the row.
+- With the spines in alphabetical order the extraction showed outp to outn
+  32 fF, gn to gp 24 fF, inp to rpb 15.5 fF against inn to rnb 11.8 fF, and
+  cmfb to outn 7.4 fF against cmfb to outp 0.7 fF. The refresh plate's
+  coupling into a summing node injects charge in proportion to outp - vcm
+  every cycle, and unequal on the two sides it is not common mode. The spines
+  now mirror the two halves about the quiet bias nets, so inp and inn couple
+  only to quiet nets (inp to vbp 14.7 fF, inn about 7 fF in all). Left over:
+  outp to rpb 27.5 fF against outn to rnb 26.1 fF, outp to xp 11 fF against
+  outn to xn 7.4 fF, and cmfb to rnt 20 fF with no match on rpt.
+- The extracted OTA keeps its DC gain (72.28 dB at tt against 72.22 dB on the
+  schematic) and loses about 6 deg of phase margin at tt (80.9 against
+  87.1 deg), most likely from the wiring on the folding and output nodes.
+- The kit's KLayout LVS deck, run once by hand, ran out of memory (15 GB) and
+  then stopped in its netlist reader on the schematic's inline comments. On a
+  copy without them it reported a mismatch that comes from convention: it
+  extracts the taps as devices, so the bulk nets stay apart from vdda and
+  vss, and it keeps the shorted dummies. Further differences were not looked
+  for. The sign-off's own LVS (Magic and netgen) matches 51 devices and 14
+  ports.
+
 Block benches
 -------------
 
