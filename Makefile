@@ -55,7 +55,7 @@ CROSSINGS_CORNERS := ss_cold,ff_hot_low,ff_cold_high,tt_wcs,tt_bcs
 CROSSINGS_OUT ?= build/crossings
 
 .PHONY: crossings
-crossings:
+crossings: layout
 	mkdir -p $(CROSSINGS_OUT)
 	rm -f $(CROSSINGS_OUT)/failed
 	signoff sim $(CROSSINGS_CONFIG) ota1_ac int1_step ota2_ac clockgen noise --corner $(CROSSINGS_CORNERS) --samples 0 -j 2 --out $(CROSSINGS_OUT)/blocks > $(CROSSINGS_OUT)/blocks.log 2>&1 || echo blocks >> $(CROSSINGS_OUT)/failed
