@@ -12,8 +12,8 @@ XIP clk_b clk vdda vdda sg13_lv_pmos w=0.3u l=1u  $ long, the bench edge is 15 n
 * PHI1 SIDE
 XA1N1 sel1 clk vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down, ends the phase within a few ns
 XA1N2 sel1 phi2 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down
-XA1P1 sel1_m phi2 vdda vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, sets most of the 120 ns gap
-XA1P2 sel1 clk sel1_m vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, gap
+XA1P1 sel1_m phi2 vdda vdda sg13_lv_pmos w=0.15u l=0.5u  $ short: little channel charge to pull on sel1_m when phi2 falls
+XA1P2 sel1 clk sel1_m vdda sg13_lv_pmos w=0.15u l=24u  $ starved pull-up, sets most of the 105 ns gap; its floating source limits its charge
 XB1N early1_b sel1 vss vss sg13_lv_nmos w=0.15u l=2u  $ long against shoot-through on the sel ramp
 XB1P early1_b sel1 vdda vdda sg13_lv_pmos w=0.3u l=2u  $ restoring, long
 XC1N late1_b sel1 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ follows sel1 at the phase start
@@ -32,8 +32,8 @@ XK1P phi1_b late1 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
 * PHI2 SIDE
 XA2N1 sel2 clk_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down
 XA2N2 sel2 phi1 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ nor pull-down
-XA2P1 sel2_m phi1 vdda vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, gap
-XA2P2 sel2 clk_b sel2_m vdda sg13_lv_pmos w=0.15u l=12u  $ starved pull-up, gap
+XA2P1 sel2_m phi1 vdda vdda sg13_lv_pmos w=0.15u l=0.5u  $ short: little channel charge to pull on sel2_m when phi1 falls
+XA2P2 sel2 clk_b sel2_m vdda sg13_lv_pmos w=0.15u l=24u  $ starved pull-up, gap
 XB2N early2_b sel2 vss vss sg13_lv_nmos w=0.15u l=2u  $ restoring, long
 XB2P early2_b sel2 vdda vdda sg13_lv_pmos w=0.3u l=2u  $ restoring, long
 XC2N late2_b sel2 vss vss sg13_lv_nmos w=0.15u l=0.5u  $ follows sel2 at the phase start

@@ -9,15 +9,18 @@ XMCR ib ib nref vss sg13_lv_nmos w=2u l=1u  $ cascode replica, cascode W/L at th
 XMREF nref nref vss vss sg13_lv_nmos w=0.3u l=10u ng=2  $ reference diode 50 nA, sink density
 XMTAIL tail nref vss vss sg13_lv_nmos w=0.6u l=10u ng=4  $ tail 100 nA, four reference fingers
 XMBN1 vbp nref vss vss sg13_lv_nmos w=0.15u l=10u  $ 25 nA to the source diode, one finger
-XMBP1 bp1 vbp vdda vdda sg13_lv_pmos w=0.15u l=10u  $ source diode, quarter W/L as a stack of two
-XMBP2 vbp vbp bp1 vdda sg13_lv_pmos w=0.15u l=10u  $ second half of the diode stack
+XMBP1 bp1 vbp vdda vdda sg13_lv_pmos w=0.6u l=10u  $ source diode, quarter W/L as a stack of two, widened with the sources
+XMBP2 vbp vbp bp1 vdda sg13_lv_pmos w=0.6u l=10u  $ second half of the diode stack
 
 * CASCODE GATE LINE
-* A separate diode puts the cascode gates about 0.15 V above the source gates, so the sources keep
-* 0.16 to 0.20 V of Vsd and the cascodes stay saturated with the output 0.18 V above vcm at 1.14 V.
+* A separate diode sets the cascode gates. The sources keep 0.20 V of Vsd at ss_cold and 0.24 V at
+* ss_hot (0.15 V at ff and 0 C, where their Vdsat is lowest), and the cascodes stay saturated with
+* the output 0.18 V above vcm at 1.14 V. Size this diode's length for the source Vsd as well as for
+* the swing: at l=10u the sources sat at the edge of saturation and passed the cascode Vth mismatch
+* on as an unchopped offset, 144 uV per mV.
 XMBN2 vbc nref bn2 vss sg13_lv_nmos w=0.15u l=10u  $ 12.5 nA to the cascode gate diode, a stack of two fingers
 XMBN3 bn2 nref vss vss sg13_lv_nmos w=0.15u l=10u  $ second half of the stack
-XMBC vbc vbc vdda vdda sg13_lv_pmos w=0.15u l=10u  $ cascode gate diode, sized for 60 dB at +-0.18 V at ss_hot
+XMBC vbc vbc vdda vdda sg13_lv_pmos w=0.15u l=20u  $ cascode gate diode, long for source Vsd, 64 dB at +-0.18 V at ss_hot
 
 * INPUT CHOPPER
 XSI1N inp chop gp vss sg13_lv_nmos w=0.3u l=0.13u  $ straight, inputs at 0.6 V
@@ -32,8 +35,8 @@ XSI4P inn chop gp vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
 * INPUT PAIR AND SOURCES
 XM1 f1 gp tail vss sg13_lv_nmos w=6u l=2u  $ input, weak inversion, gm 1.5 uS at 50 nA, l=2u for ro
 XM2 f2 gn tail vss sg13_lv_nmos w=6u l=2u  $ input, matched half
-XMP1 f1 vbp vdda vdda sg13_lv_pmos w=0.3u l=10u ng=2  $ source 100 nA, strong inversion for F <= 2
-XMP2 f2 vbp vdda vdda sg13_lv_pmos w=0.3u l=10u ng=2  $ source, matched half
+XMP1 f1 vbp vdda vdda sg13_lv_pmos w=1.2u l=10u ng=2  $ source 100 nA, wide for a low Vdsat under the cascode
+XMP2 f2 vbp vdda vdda sg13_lv_pmos w=1.2u l=10u ng=2  $ source, matched half
 
 * UPPER FOLDING CHOPPER
 * The folding nodes sit about 0.3 V below vdda, so PMOS switches alone conduct well.

@@ -4,6 +4,7 @@
 * The supplies are up at 20 us and clk rises at 25 us + k * 50 us. rst_n
 * rises at 100 us and the hold ends after 32 edges, so frame 1 takes its
 * first decision at 1725 us and ends at 8075 us, and frame 2 ends at 14475 us.
+* The run goes on through the reset phi1 that follows frame 2.
 .param t_ramp=20u t_rst=100u t_switch=8085u
 .param vin_plus=0.4 vin_minus=-0.4
 
@@ -82,13 +83,23 @@ rstep_early step_early 0 1g
 vstep_late step_late 0 pulse(0 1 62n 64n 256n 128n 25u)
 rstep_late step_late 0 1g
 
+* Breakpoints alone left steps of 12 to 24 ns while the late phase rose at the slow corners. A
+* smooth waveform on a bench-only capacitor bounds the step to about 7 ns through the supply
+* ramp and from 30 ns to 330 ns after every clock edge. It acts through the truncation error of
+* its capacitor, so the integration order is kept.
+.func since_edge() {time - 25u - 25u * floor((time - 25u) / 25u)}
+.func pace_window() {1 / (1 + exp((time - 22u) / 0.2u)) + exp(-pow((since_edge() - 180n) / 150n, 4))}
+bpace pace 0 v = sin(6.2831853 * time / 100n) * pace_window()
+cpace pace 0 10f
+rpace pace 0 1g
+
 .control
-save i(vsupply) v(xdut.cmp_clk) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
+save v(xdut.chop) i(vsupply) v(xdut.cmp_clk) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 + v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * The step cap of 1 us holds between the switching windows. With the logic in
 * the run ngspice tightens trtol to 1 for every device; the usual 7 is restored.
 set xtrtol=7
-tran 1u 14490u 0 1u
+tran 1u 14550u 0 1u
 rusage traniter tranpoints trantime
 
 * CODES
@@ -154,16 +165,28 @@ let cm2_start_mv = 1e3 * cm2_start
 let cm1_drift_mv = 1e3 * (cm1_end - cm1_start)
 let cm2_drift_mv = 1e3 * (cm2_end - cm2_start)
 
-* SOLVER EFFORT OVER THE 289.8 CYCLES OF THE RUN
+* RECOVERY FROM THE LAST CYCLE
+* preset forces bit high early in the phi2 of cycle 127, so a frame that ends on a low bit
+* switches the DAC while that phase integrates. The reset phi1 after it must clear x1.
+meas tran x1_last_low min x1 from=14475u to=14500u
+meas tran x1_last_high max x1 from=14475u to=14500u
+meas tran x1_reset find x1 at=14524u
+meas tran cm1_reset find cm1 at=14524u
+let x1_last_peak_mv = 500 * (abs(x1_last_low) + abs(x1_last_high) + abs(abs(x1_last_low) - abs(x1_last_high)))
+let x1_reset_uv = 1e6 * x1_reset
+let cm1_reset_mv = 1e3 * cm1_reset
+
+* SOLVER EFFORT OVER THE 291 CYCLES OF THE RUN
 let time_points = length(time)
-let points_per_cycle = time_points / 289.8
+let points_per_cycle = time_points / 291
 
 * WAVES FOR THE FRAME CHECK
 let cmp_clk = v(xdut.cmp_clk)
 let valid_out = v(valid)
+let chop = v(xdut.chop)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt cmp_clk valid_out
+wrdata waves.txt cmp_clk valid_out chop
 
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"
@@ -174,6 +197,9 @@ echo "cm1_start_mv = $&cm1_start_mv"
 echo "cm2_start_mv = $&cm2_start_mv"
 echo "cm1_drift_mv = $&cm1_drift_mv"
 echo "cm2_drift_mv = $&cm2_drift_mv"
+echo "x1_last_peak_mv = $&x1_last_peak_mv"
+echo "x1_reset_uv = $&x1_reset_uv"
+echo "cm1_reset_mv = $&cm1_reset_mv"
 echo "time_points = $&time_points"
 echo "points_per_cycle = $&points_per_cycle"
 .endc

@@ -16,6 +16,14 @@ VCM vcm 0 PWL(0 0 2u 0.6)
 VSTEP step_ramp 0 PULSE(0 1 0 5n 5n 1f 10n 250)
 RSTEP step_ramp 0 1g
 
+* A smooth waveform on a bench-only capacitor bounds the step to about 7 ns from 30 ns to
+* 330 ns after every clock edge, where the phases switch. Without it a step of some 30 ns
+* across the gap failed, and the retry from the failed iterate flipped the chop counter.
+.func since_edge() {time - 25u - 25u * floor((time - 25u) / 25u)}
+BPACE pace 0 V = sin(6.2831853 * time / 100n) * exp(-pow((since_edge() - 180n) / 150n, 4))
+CPACE pace 0 10f
+RPACE pace 0 1g
+
 * CLOCK AND RESET REQUEST
 * clk rises at 25 us and every 50 us after it. rst_req rises with the supplies and falls
 * 10 ns after the rising edge at 125 us, so the reset phi1 is the one from 100 to 125 us.

@@ -182,11 +182,20 @@ Whole converter bench
   about 45% more iterations; kit antenna diodes on every clock generator and
   comparator node, whose built-in model limits the junction voltage, made the
   run about three times slower.
-- Found on the way: the middle node of each starved NOR pull-up (sel1_m,
-  sel2_m) swings to -6 V for about 10 ns when phi2 or phi1 falls. The 12 um
-  devices switch within a few ns, and the quasi-static model takes the drain
-  share of the new channel charge from a node of under 1 fF at once. It costs
-  about 30 time points an edge; the circuit is left as it is in this revision.
+- The middle node of each starved NOR pull-up (sel1_m, sel2_m) swung to
+  -5 to -6 V for about 10 ns when phi2 or phi1 fell. The 12 um device next to
+  vdda switched within a few ns, and the quasi-static model took the drain
+  share of its new channel charge from a node of under 1 fF at once. The stack
+  is now turned round: a 0.5 um device gated by the other phase sits next to
+  vdda, and one 24 um device gated by the clock sits next to sel, where its
+  floating source limits the charge it can draw. In the clock generator bench
+  sel1_m now stays between 0.33 and 1.42 V at tt and ff_hot. The gap fell from
+  128 to 106 ns at tt and from 105 to 77 ns at ff_hot. A 30 um device gave
+  132 ns at tt but counted the chop sequence + - + +, because the chop
+  counter's latches flipped within one 2.5 ns step in the gap with every
+  transmission gate shut. A copy of the bench with a 2 ns step cap counted
+  right, so the flip was the solver's, and the bench now bounds its step
+  after every clock edge (see attempt 6). We kept 24 um.
 - With the logic in the run, 78% of the CPU time is the evaluation of the
   kit's MOS model (2.2 ms a Newton iteration for about 300 devices), so only
   fewer time points and iterations cut it.

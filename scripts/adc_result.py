@@ -1,11 +1,13 @@
 """Code error and gain error of the whole converter from the two conversions that its bench prints."""
 
+import bisect
 import os
 import sys
 
 from wrdata import BenchDataError, column, crossings, printed_values, read_table
 
 HALF_SCALE = 2048
+FRAME = 128
 
 
 def ideal_code(vin, vref):
@@ -36,15 +38,50 @@ def decisions(times, cmp_clk, valid, level):
     The comparator fires once a cycle except in the reset phase, whose decision is forced,
     so a full frame counts its comparator clocks plus one.
     """
+    fires = crossings(times, cmp_clk, level, rising=True)
+    return [1 + sum(start < fire <= stop for fire in fires) for start, stop in frame_windows(times, valid, level)]
+
+
+def frame_windows(times, valid, level):
+    """The two frames that end at the first two valid pulses, each as long as the second."""
     ends = crossings(times, valid, level, rising=True)
     if len(ends) < 2:
         raise BenchDataError(f"{len(ends)} valid pulses, two frames need two")
     length = ends[1] - ends[0]
-    fires = crossings(times, cmp_clk, level, rising=True)
     windows = [(ends[0] - length, ends[0]), (ends[0], ends[1])]
     if windows[0][0] < times[0]:
         raise BenchDataError("the first frame starts before the record")
-    return [1 + sum(start < fire <= stop for fire in fires) for start, stop in windows]
+    return windows
+
+
+CHOP_SEQUENCE = (True, False, False, True)
+
+
+def chop_errors(times, cmp_clk, chop, windows, level, lead=5e-6):
+    """Cycles in each frame whose chop state differs from + - - + repeated from cycle 0.
+
+    Each comparator clock ends a cycle, so the chop state is read a little before it, in the
+    cycle's integrating phase. The first clock of a frame ends its cycle 0.
+    """
+    fires = crossings(times, cmp_clk, level, rising=True)
+    counts = []
+    for start, stop in windows:
+        inside = [fire for fire in fires if start < fire <= stop]
+        if not inside:
+            raise BenchDataError("a frame without comparator clocks")
+        states = [value_at(times, chop, fire - lead) > level for fire in inside]
+        counts.append(sum(state != CHOP_SEQUENCE[index % 4] for index, state in enumerate(states)))
+    return counts
+
+
+def value_at(times, values, moment):
+    if not times[0] <= moment <= times[-1]:
+        raise BenchDataError("a chop reading falls outside the record")
+    index = bisect.bisect_left(times, moment)
+    if times[index] == moment:
+        return values[index]
+    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def main():
@@ -55,7 +92,9 @@ def main():
         values = figures(printed_values(path, ("code_plus", "code_minus", "vin_plus", "vin_minus", "vref")))
         names, columns = read_table(waves)
         valid = column(columns, "valid_out", waves)
-        counts = decisions(columns[names[0]], column(columns, "cmp_clk", waves), valid, 0.5 * max(valid))
+        times, cmp_clk, level = columns[names[0]], column(columns, "cmp_clk", waves), 0.5 * max(valid)
+        counts = decisions(times, cmp_clk, valid, level)
+        chop = chop_errors(times, cmp_clk, column(columns, "chop", waves), frame_windows(times, valid, level), level)
     except BenchDataError as error:
         print(f"adc_result: {error}", file=sys.stderr)
         return 1
@@ -63,6 +102,8 @@ def main():
         print(f"{name} = {value:.4g}")
     print(f"decisions_frame1 = {counts[0]}")
     print(f"decisions_frame2 = {counts[1]}")
+    print(f"decision_errors = {abs(counts[0] - FRAME) + abs(counts[1] - FRAME)}")
+    print(f"chop_errors = {chop[0] + chop[1]}")
     return 0
 
 

@@ -76,3 +76,43 @@ def test_one_valid_pulse_fails():
     cut = len(times) * 2 // 3
     with pytest.raises(BenchDataError):
         adc_result.decisions(times[:cut], cmp_clk[:cut], valid[:cut], 0.6)
+
+
+def chop_wave(times, flipped=()):
+    """Chop state of each cycle, + - - + from the cycle that the first comparator clock ends."""
+    first_fire = 40 * PERIOD + PERIOD
+    states = []
+    for time in times:
+        cycle = round((time - first_fire) // PERIOD) + 1
+        sign = adc_result.CHOP_SEQUENCE[cycle % 4] != (cycle in flipped)
+        states.append(1.2 if sign else 0.0)
+    return states
+
+
+def test_chop_sequence_known_answer():
+    times, cmp_clk, valid = frames()
+    windows = adc_result.frame_windows(times, valid, 0.6)
+    assert adc_result.chop_errors(times, cmp_clk, chop_wave(times), windows, 0.6) == [0, 0]
+
+
+@pytest.mark.parametrize("flipped, counts", [((5,), [1, 0]), ((128 + 100,), [0, 1])])
+def test_chop_error_in_either_frame(flipped, counts):
+    times, cmp_clk, valid = frames()
+    windows = adc_result.frame_windows(times, valid, 0.6)
+    assert adc_result.chop_errors(times, cmp_clk, chop_wave(times, flipped), windows, 0.6) == counts
+
+
+def test_chop_sequence_started_late_counts_every_cycle():
+    times, cmp_clk, valid = frames()
+    windows = adc_result.frame_windows(times, valid, 0.6)
+    shifted = chop_wave([time + PERIOD for time in times])
+    assert adc_result.chop_errors(times, cmp_clk, shifted, windows, 0.6) == [64, 64]
+
+
+def test_chop_reading_outside_the_record_fails():
+    # the record starts 2 us before the first comparator clock, which is read 5 us before it
+    times, cmp_clk, valid = frames()
+    first = next(index for index, time in enumerate(times) if time >= 41 * PERIOD - 2e-6)
+    times, cmp_clk = times[first:], cmp_clk[first:]
+    with pytest.raises(BenchDataError):
+        adc_result.chop_errors(times, cmp_clk, chop_wave(times), [(times[0], times[-1])], 0.6)
