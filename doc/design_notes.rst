@@ -48,6 +48,26 @@ Bias and first OTA
   density: 63.9, 64.6, 69.5 and 71.3 dB (signoff sim of ota1_ac, schematic).
   The DC gain at the centre fell from 71.8 to 70.1 dB at ff_hot, still above
   the plan's 70 dB. The row ota1_gain_swing holds 60 dB at every corner.
+- With the cascodes on their own gate line, int1_residual_offset at ss_cold
+  grew from -51..+90 uV to -237..+203 uV on the schematic and to
+  -425..+413 uV with the extracted OTA (10 samples, 4 outside +-300 uV). The
+  sources sat at 0.16 V of Vsd against a Vdsat of 0.21 V, so their output
+  conductance (211 nS against 12.7 nS before) turned the cascodes' Vth
+  mismatch, which the choppers do not reach, into offset: 144 uV for 1 mV on
+  one cascode gate against 42 uV before. The sources are now four times wider
+  (lower Vdsat, the diode widened with them to keep 100 nA) and the cascode
+  gate diode twice as long, which leaves the sources 0.20 V at ss_cold and
+  0.24 V at ss_hot. With the extracted OTA the offset is -229..+187 uV over
+  the four corners and -209..+146 uV at ff, 1.32 V, 0 C; gain over the swing
+  64.1 dB at ss_hot, DC gain 70.01 dB at ff_hot against the plan's 70 dB. The
+  wider sources carry about twice the gm, so the noise estimate rose to 33 to
+  37 uV rms against the 40 uV stretch limit. An 8 um wide source alone drew
+  176 nA and was dropped, and a 16 um diode left 69.94 dB at ff_hot. The rest
+  of the spread comes from the layout: the extracted OTA has -67 uV with no
+  mismatch at all, from 14.7 fF between inp and vbp with nothing like it on
+  inn, and the chopped groups leak about eight times more offset than on the
+  schematic, through couplings across the choppers that differ between the
+  halves (yp to gp 4.3 fF against yn to gn 0.02 fF).
 - The ota1_ac operating points converge only by gmin stepping. A 0 V source
   in the hold path, meant for the swing offset, made ss_hot fail, and with
   the new bias line ss_cold failed too, or found a latched state with the
@@ -171,10 +191,30 @@ Whole converter bench
   through the supply ramp. All four corners converted: 3412 and 684 at tt,
   ss_hot and ff_hot, 3413 and 683 at ss_cold. It took 775 to 803 time points
   and 51 to 54 CPU-minutes a corner, about 210 CPU-minutes for the four, so CI
-  would overrun its 200 CPU-minutes. The sign-off bench keeps the pattern of
-  attempt 1, and the rows at ss_hot and ss_cold are listed as pending with
-  these figures. trap in place of gear with this pattern stopped at
+  would overrun its 200 CPU-minutes. trap in place of gear with this pattern stopped at
   8276.49 us at ff_hot, 1.5 us after a clock edge.
+- Attempt 4: attempt 1 with the clock generator's NOR stacks turned round
+  (see below). tt, ss_hot and ff_hot ran through with 525 to 538 time points,
+  about 2680 Newton iterations and 5.2 CPU-s a cycle (25 CPU-minutes a run,
+  seven runs on eight cores). ss_cold stopped at 4575.18 us, 180 ns after a
+  clock edge. The run at ss_hot gave 3413 and 686, but its chop sequence had
+  71 and 62 wrong cycles in the two frames: a step across a phase edge had
+  failed, and the retry from the failed iterate left chop counter latches in
+  their other state. The codes alone did not show it, so the converter bench
+  now checks the chop state of every cycle (row chop_sequence) and the count
+  of decisions in each frame (row frame_decisions).
+- Attempt 5: breakpoints at 126 to 510 ns replaced by a smooth bench-only
+  waveform on a 10 fF capacitor, a 100 ns sine under a window from 90 ns to
+  310 ns after every edge, whose truncation error bounds the step to about
+  7 ns without resetting the integration order. All three runs (tt, ss_hot,
+  ss_cold) stopped in the supply ramp, at 3.3, 4.2 and 7.4 us, where no
+  source bounded the step any more.
+- Attempt 6: the same waveform also through the supply ramp, with the window
+  widened to 30 to 330 ns after every edge, on top of the breakpoints of
+  attempt 1. tt, ss_hot and ss_cold converted with a clean chop sequence:
+  3412 and 684, 3412 and 683, 3413 and 683. It took 605 to 629 time points,
+  about 3.5 Newton iterations a point and 27 to 29 CPU-minutes a run. This
+  is the sign-off bench.
 - Tried and dropped: reltol = 1e-3 and trtol = 20 stopped in the supply ramp
   (3.3 us and 4.0 us); itl4 = 30 changed nothing, because no time point
   needed ten iterations (the rejected steps come from the truncation-error
@@ -222,6 +262,21 @@ First OTA layout
 - The extracted OTA keeps its DC gain (72.28 dB at tt against 72.22 dB on the
   schematic) and loses about 6 deg of phase margin at tt (80.9 against
   87.1 deg), most likely from the wiring on the folding and output nodes.
+- The extracted OTA leaked its chopped offsets into the residual offset:
+  5 nA injected into f1 with no mismatch gave 193 uV of residual on the
+  extracted netlist against under 1 uV on the schematic. Removing the four
+  wiring capacitors between the summing nodes and the chopped gates (inp to
+  gp 16.5 fF, inn to gn 16.7 fF) cut it to 20 uV; balancing the couplings of
+  the output side hardly helped (150 to 180 uV). Such a capacitor sits across
+  the input chopper, so the charge that it moves into the summing node flips
+  sign with the chop state, like the chopped offset on the gate. A supply
+  spine now separates each summing node from its gate, a track of the row's
+  bulk runs on both sides of gp, gn and the summing pair in every channel,
+  and inp and inn sit next to each other in the middle. The injection now
+  leaves -3 uV, the offset without mismatch fell from -34 to -18 uV, inp to
+  vbp from 14.8 to 0.15 fF, and int1_residual_offset went from -229..+187 uV
+  to -158..+42 uV over the four corners (10 samples each; the extraction
+  numbers the devices differently, so the samples are new draws).
 - The kit's KLayout LVS deck, run once by hand, ran out of memory (15 GB) and
   then stopped in its netlist reader on the schematic's inline comments. On a
   copy without them it reported a mismatch that comes from convention: it

@@ -30,15 +30,21 @@ ROWS = [
 BULK = {"nmos": "vss", "pmos": "vdda"}
 
 # NET ORDER
-# Spines from left to right, and tracks within a channel in the same order. The two halves of
-# each differential path mirror each other about the quiet bias nets in the middle, so that
-# both halves couple to like neighbours. The summing nodes (inp, gp) sit between a supply and
-# the bias nets, away from the refresh plates and clocks that swing each phase. Nets not listed
-# join the quiet middle.
-CLOCKS = ["phi1", "phi1_b", "phi2", "phi2_b", "chop", "chop_b"]
-POSITIVE = ["rpt", "rpb", "outp", "ka", "yp", "xp", "f1", "vdda", "gp", "inp"]
+# Spines from left to right, and tracks within a channel in the same order. The quiet bias nets
+# come first, then the clocks, then the two halves of each differential path mirrored about the
+# summing nodes in the middle. A supply separates each summing node from its chopped gate: a
+# wiring capacitor across the input chopper sees the chopped offset flip sign every chop phase,
+# and the charge it moves into the summing node leaks the chopped offsets into the residual.
+# Nets not listed join the quiet ones.
 QUIET = ["vbp", "vbc", "ib", "vcm", "tail", "nref", "bp1", "bn2"]
-NEGATIVE = ["inn", "gn", "vss", "f2", "xn", "yn", "kb", "outn", "rnb", "rnt", "cmfb"]
+CLOCKS = ["phi1", "phi1_b", "phi2", "phi2_b", "chop", "chop_b"]
+POSITIVE = ["rpt", "rpb", "outp", "ka", "yp", "xp", "f1", "gp"]
+MIDDLE = ["vdda", "inp", "inn", "vss"]
+NEGATIVE = ["gn", "f2", "xn", "yn", "kb", "outn", "rnb", "rnt", "cmfb"]
+
+# A channel gives each guarded group a track of the row bulk on both sides, so nothing runs
+# alongside a gate or summing track but the bulk or its own group.
+GUARDED = {"gp": "gp", "inp": "summing", "inn": "summing", "gn": "gn"}
 
 # PITCHES
 DEVICE_GAP = 1.0  # active to active
@@ -128,7 +134,7 @@ class Builder:
         gate_channel, drain_channel = [], []
         cells = [self.layout.create_cell(kind, "SG13_dev", unit["params"]) for unit in units]
         height = max(self.extent(cell, "Activ").height() for cell in cells)
-        gate_nets = {unit["nets"][1] for unit in units} | {bulk}
+        gate_nets = self.arrange([unit["nets"][1] for unit in units] + [bulk], bulk)
         y_active = y_base + 0.4 + TRACK_PITCH * len(gate_nets) + 2.5
         x = self.x_row
         for unit, cell in zip(units, cells):
@@ -163,11 +169,10 @@ class Builder:
         self.via(self.x_row - 0.6, tap_y, "Metal1", "Metal2")
         gate_channel.append((bulk, self.x_row - 0.6, tap_y))
 
-        self.channels.append(self.channel(gate_channel, y_base + 0.4, y_active - 2.5))
+        self.channels.append(self.channel(gate_channel, y_base + 0.4, y_active - 2.5, bulk))
         y_drain = y_active + height + 0.6
-        drain_nets = {net for net, _, _ in drain_channel}
-        self.channels.append(self.channel(drain_channel, y_drain, None))
-        return y_drain + TRACK_PITCH * len(drain_nets) + 0.2
+        self.channels.append(self.channel(drain_channel, y_drain, None, bulk))
+        return y_drain + TRACK_PITCH * len(self.channels[-1]) + 0.2
 
     # CAPACITOR ROW
     def cap_row(self, caps, y_base):
@@ -194,36 +199,56 @@ class Builder:
             self.via(x_top, y_cap - 3.2, "Metal2", "Metal5")
             terminals.append((top_net, x_top, y_cap - 3.2))
             x += CAP_PITCH
-        self.channels.append(self.channel(terminals, y_base + 0.4, y_cap - 4.0))
+        self.channels.append(self.channel(terminals, y_base + 0.4, y_cap - 4.0, None))
         return y_cap + microns(caps[0]["params"]["l"]) + 1.0
 
-    def channel(self, terminals, y_first, y_limit):
-        nets = sorted({net for net, _, _ in terminals}, key=self.order.index)
-        tracks = {net: y_first + TRACK_PITCH * number for number, net in enumerate(nets)}
+    def arrange(self, nets, guard):
+        nets = sorted(set(nets), key=self.order.index)
+        arranged = []
+        for net in nets + [None]:
+            previous = arranged[-1] if arranged else None
+            if guard not in (net, previous) and GUARDED.get(net) != GUARDED.get(previous):
+                arranged.append(guard)
+            arranged.append(net)
+        return arranged[:-1]
+
+    def channel(self, terminals, y_first, y_limit, guard):
+        nets = self.arrange([net for net, _, _ in terminals], guard)
+        ys = [y_first + TRACK_PITCH * number for number in range(len(nets))]
         if y_limit is not None:
-            tracks = {net: y_limit - TRACK_PITCH * (len(nets) - 1 - number) - 0.2 for number, net in enumerate(nets)}
+            ys = [y_limit - TRACK_PITCH * (len(nets) - 1 - number) - 0.2 for number in range(len(nets))]
+        reach = [max(x for net, x, _ in terminals if net in GUARDED)] if set(GUARDED) & set(nets) else []
+        tracks = []
+        for net, y in zip(nets, ys):
+            first = net not in [name for name, _, _ in tracks]
+            xs = [x for name, x, _ in terminals if name == net and first]
+            tracks.append((net, y, xs + reach if net == guard else xs))
         for net, x, y in terminals:
-            self.box("Metal2", x - TRACK_WIDTH / 2, min(y, tracks[net]) - 0.15,
-                     x + TRACK_WIDTH / 2, max(y, tracks[net]) + 0.15)
-            self.via(x, tracks[net], "Metal2", "Metal3")
-        return {net: (tracks[net], [x for name, x, _ in terminals if name == net]) for net in nets}
+            y_track = next(track for name, track, xs in tracks if name == net and x in xs)
+            self.box("Metal2", x - TRACK_WIDTH / 2, min(y, y_track) - 0.15,
+                     x + TRACK_WIDTH / 2, max(y, y_track) + 0.15)
+            self.via(x, y_track, "Metal2", "Metal3")
+        return tracks
 
     # SPINES
     def spines(self, ports):
         counts = {}
         for channel in self.channels:
-            for net in channel:
+            for net in {name for name, _, _ in channel}:
                 counts[net] = counts.get(net, 0) + 1
         shared = [net for net in self.order if counts.get(net, 0) > 1 or net in ports]
         spine_x = {net: X_SPINES + SPINE_PITCH * number for number, net in enumerate(shared)}
         for channel in self.channels:
-            for net, (y, xs) in channel.items():
+            for net, y, xs in channel:
                 xs = xs + [spine_x[net]] if net in spine_x else xs
                 self.box("Metal3", min(xs) - 0.15, y - TRACK_WIDTH / 2, max(xs) + 0.15, y + TRACK_WIDTH / 2)
                 if net in spine_x:
                     self.via(spine_x[net], y, "Metal2", "Metal3")
+        # supply spines span the guarded spines to shield them along their whole length
+        guarded = [y for channel in self.channels for name, y, _ in channel if name in GUARDED]
         for net, x in spine_x.items():
-            ys = [channel[net][0] for channel in self.channels if net in channel]
+            ys = [y for channel in self.channels for name, y, _ in channel if name == net]
+            ys += guarded if net in BULK.values() else []
             top = max(ys) + (1.0 if net in ports else 0.15)
             self.box("Metal2", x - TRACK_WIDTH / 2, min(ys) - 0.15, x + TRACK_WIDTH / 2, top)
             if net in ports:
@@ -260,8 +285,9 @@ def units(devices, groups, kind):
 def build(output):
     ports, devices = read_schematic(SCHEMATIC)
     nets = {net for device in devices.values() for net in device["nets"]}
-    quiet = QUIET + sorted(nets - set(CLOCKS + POSITIVE + QUIET + NEGATIVE))
-    builder = Builder(CLOCKS + POSITIVE + quiet + NEGATIVE, X_SPINES + SPINE_PITCH * len(nets) + 2.0)
+    paths = CLOCKS + POSITIVE + MIDDLE + NEGATIVE
+    quiet = QUIET + sorted(nets - set(QUIET + paths))
+    builder = Builder(quiet + paths, X_SPINES + SPINE_PITCH * len(nets) + 2.0)
     y = 0.0
     for kind, groups in reversed(ROWS):
         if kind == "cap":
