@@ -66,8 +66,7 @@ Bias and first OTA
   of the spread comes from the layout: the extracted OTA has -67 uV with no
   mismatch at all, from 14.7 fF between inp and vbp with nothing like it on
   inn, and the chopped groups leak about eight times more offset than on the
-  schematic, through couplings across the choppers that differ between the
-  halves (yp to gp 4.3 fF against yn to gn 0.02 fF).
+  schematic (see First OTA layout for the cause and the fix).
 - The ota1_ac operating points converge only by gmin stepping. A 0 V source
   in the hold path, meant for the swing offset, made ss_hot fail, and with
   the new bias line ss_cold failed too, or found a latched state with the
