@@ -41,9 +41,10 @@ offsets: logic layout
 	        benches/adc.sp > $(OFFSET)/adc_offset_$$name.sp; \
 	    printf '\n[[bench]]\nname = "adc_offset_%s"\ndeck = "%s"\npost = "python3 scripts/adc_result.py"\nminutes = 90\n' \
 	        $$name $(OFFSET)/adc_offset_$$name.sp >> $(OFFSET)/offset.toml; done
-	signoff sim $(OFFSET)/offset.toml adc_offset_plus --corner tt > $(OFFSET)/plus.log 2>&1 & \
-	signoff sim $(OFFSET)/offset.toml adc_offset_minus --corner tt > $(OFFSET)/minus.log 2>&1; wait
-	@for name in plus minus; do echo "offset $$name: $$(grep -o -E '(code_plus|code_minus|code_error_lsb|decisions_frame[12])=[^,]*' $(OFFSET)/$$name.log | tr '\n' ' ')"; done
+	signoff sim $(OFFSET)/offset.toml adc_offset_plus --corner tt --out $(OFFSET)/plus > $(OFFSET)/plus.log 2>&1 & \
+	signoff sim $(OFFSET)/offset.toml adc_offset_minus --corner tt --out $(OFFSET)/minus > $(OFFSET)/minus.log 2>&1; wait
+	@for name in plus minus; do run=$(OFFSET)/$$name/spec/adc_offset_$$name/tt; \
+	    echo "offset $$name:" $$(grep -h -E '^(code_plus|code_minus|code_error_lsb|decisions_frame[12]|chop_errors) = ' $$run/run.log $$run/post.log); done
 
 bench: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
