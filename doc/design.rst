@@ -115,39 +115,60 @@ Block targets
 Conversion time
 ---------------
 
-The converter bench runs the supply ramp, the 32-cycle hold and two
-conversions, 289.8 cycles in all, with the logic co-simulated. The figures
-below are from runs of the bench outside CI on this machine, one ngspice
-thread each, with seven other runs beside them (schematic, gear at second
-order, reltol = 1e-4, 1 us step cap).
+The converter bench runs the supply ramp, the 32-cycle hold, two conversions
+and the reset after them, 291 cycles in all, with the logic co-simulated. The
+kit's MOS model runs through OSDI without voltage limiting, and ngspice
+retries a rejected step from the failed iterate, so a Newton solve that
+diverges at a switching event either stops the run or leaves latches in their
+other state. The bench therefore bounds the step around every clock edge:
+breakpoints at 2 to 510 ns after each edge, doubling, and a smooth bench-only
+waveform whose truncation error holds the step near 7 ns from 30 to 330 ns
+after each edge and through the supply ramp. Between the windows the step cap
+is 1 us. The figures below are from copies of this bench run outside CI on
+this machine, with the clock generator of this revision and the first OTA
+(extracted) before its sources were widened, one ngspice thread each with six
+other runs beside them (gear at second order, reltol = 1e-4). Time points and
+iterations are ngspice's own counts.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 16 20 20 22 22
 
-   * - Breakpoints after each clock edge
-     - CPU for the run at tt
-     - a cycle
-     - corners that finish
-   * - 2 to 510 ns, doubling (the sign-off bench)
-     - 39 CPU-minutes
-     - 8.1 CPU-s, 545 time points, 2850 Newton iterations
-     - tt, ff_hot
-   * - as above, plus every 10 ns from 100 to 260 ns
-     - 54 CPU-minutes
-     - 11.1 CPU-s, 803 time points, 3360 Newton iterations
-     - all four
+   * - Corner
+     - CPU a run
+     - Time points a cycle
+     - Newton iterations a cycle
+     - Codes at +-0.4 V
+   * - tt
+     - 29.2 CPU-minutes
+     - 855
+     - 3007
+     - 3412, 684
+   * - ss_hot
+     - 27.2 CPU-minutes
+     - 816
+     - 2886
+     - 3412, 683
+   * - ss_cold
+     - 26.7 CPU-minutes
+     - 811
+     - 2847
+     - 3413, 683
+   * - ff_hot
+     - 26.7 CPU-minutes
+     - 849
+     - 2960
+     - 3408, 685
 
-One 128-cycle conversion thus takes about 17 CPU-minutes at tt, against the
-plan's 3 CPU-minutes. About 430 of the 545 time points of a cycle fall in the
-first 200 ns after the two clock edges, where the phase drivers, the chop
-counter, the comparator and the integrator switches change one after another.
-78% of the CPU time is the evaluation of the kit's MOS model through OSDI,
-2.2 ms a Newton iteration for about 300 devices, so only fewer time points and
-iterations would cut it. The misses are on the pending list. The whole CI
-run of revision 79b123a (`bash .ci/run` on a clean clone, two converter runs
-that stop early at the slow corners) took 109.5 CPU-minutes of user time and
-40 minutes on 8 cores.
+That is 6.1 CPU-s a cycle at tt, about 13 CPU-minutes for one 128-cycle
+conversion, against a budget of 3 CPU-s a cycle. In frame 1 at tt, 517 of
+the 617 points a cycle that the bench saves fall in the first 330 ns after
+the two clock edges of a cycle, where the phase drivers,
+the chop counter, the comparator and the integrator switches change one after
+another and the step is held short on purpose. Most of the CPU time is the
+evaluation of the kit's MOS model, about 2 ms a Newton iteration for some 300
+devices, so only fewer events a cycle or fewer devices would cut it further.
+The miss stands on the pending list.
 
 What the first cut leaves open
 ------------------------------

@@ -214,6 +214,14 @@ Whole converter bench
   3412 and 684, 3412 and 683, 3413 and 683. It took 605 to 629 time points,
   about 3.5 Newton iterations a point and 27 to 29 CPU-minutes a run. This
   is the sign-off bench.
+- ff_hot now gives 3408 and 685 (gain error -0.28%) where attempt 1 gave
+  3412 and 684 (-0.10%); tt stays within a code. A 30 um gap device (gap
+  132 ns at tt and 92 ns at ff_hot, against 106 and 77 ns) gave 3409 and 686
+  at ff_hot, so the shorter gap is not the cause. The first OTA changed
+  between those runs as well (its own cascode gate line, then the extracted
+  layout and the wider sources), and its gain at ff_hot is the lowest of the
+  four corners. The plan's design target of +-0.2% is listed as missed; the
+  specification's +-0.5% holds.
 - Tried and dropped: reltol = 1e-3 and trtol = 20 stopped in the supply ramp
   (3.3 us and 4.0 us); itl4 = 30 changed nothing, because no time point
   needed ten iterations (the rejected steps come from the truncation-error

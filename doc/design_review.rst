@@ -101,7 +101,11 @@ it.
      - The clockgen passes rst_req through a latch that is transparent only
        in phi2, and gates int_rst, preset and cmp_clk with the latched value.
      - row first_decision: the clockgen bench loads two comparators held at
-       -5 mV and +5 mV and checks bit through the phi2 of cycle 0
+       -5 mV and +5 mV and checks bit through the phi2 of cycle 0; make
+       offsets runs the whole converter at tt with the comparator's input
+       offset at +5 mV and at -5 mV (revision c88b35f, extracted first OTA
+       before its last layout change): codes 3410 and 684, and 3411 and 684,
+       at +0.4 V and -0.4 V, 128 decisions in each frame
    * - C2
      - valid can be read as a per-result strobe or a level that stays high; a
        host that captures on its rising edge reads only the first code.
@@ -112,8 +116,8 @@ it.
        logic bench around the model is not built yet (pending)
 
 The first circuit was then read as a designer would, netlists, benches and
-runs together. Its findings F1 to F9 stand in the table below as far as this
-revision covers them; the others stay open for the corner work.
+runs together. Its findings F1 to F9 stand in the table below, each with the
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -129,10 +133,13 @@ revision covers them; the others stay open for the corner work.
        the MOS model through OSDI has no voltage limiting and ngspice retries
        from the failed iterate.
      - serious
-     - Breakpoints from bench-only sources across every switching window,
-       gear at second order, 1 us cap between the windows; each attempt is in
-       the design notes.
-     - rows conversion_typical, supply_current, conversion and gain_error
+     - Breakpoints and a smooth waveform from bench-only sources hold the step
+       near 7 ns across every switching window and the supply ramp, gear at
+       second order, 1 us cap between the windows; the clock generator's NOR
+       stacks no longer swing a node to -6 V. Each attempt is in the design
+       notes.
+     - rows conversion_typical, supply_current, conversion, gain_error,
+       frame_decisions and chop_sequence at every corner
    * - F2
      - The first OTA's gain with the outputs 0.18 V off vcm is 46 dB at
        ss_hot, because the PMOS cascodes share the sources' gate line.
@@ -162,3 +169,37 @@ revision covers them; the others stay open for the corner work.
      - moderate
      - As F3.
      - faults check of the sign-off run
+   * - F6
+     - int1_step starts from x1 = 0 at trim 4, not from the worst start.
+     - minor
+     - None needed: from x1 = +0.36 V at trim 0 the step settles in
+       10.6 us at ss_hot and 9.5 us at ss_cold, within the 20 us of int1_settling.
+     - crossing run int1_step_worst at ss_hot and ss_cold (Corner crossings,
+       Worst start of the first integrator)
+   * - F7
+     - preset rises in the phi2 of cycle 127 and forces bit = 1 while that
+       phase integrates.
+     - minor
+     - None needed: the reset phi1 after the frame clears x1, so the next
+       frame starts clean. After the second conversion (last bit low) x1
+       reaches 325 mV in that phi2 and is 0.16 uV at the end of the reset
+       phi1, with its common mode 14.5 mV off vcm (runs of make offsets at
+       tt, revision c88b35f).
+     - adc bench, figures x1_last_peak_mv, x1_reset_uv and cm1_reset_mv after
+       the second conversion
+   * - F8
+     - The NMOS-only switches at vcm in integrator 2 are weak at ss_cold and
+       1.14 V.
+     - minor
+     - None needed: the weak top plate settles to within 1 uV of vcm some
+       4 us into its 25 us phase (tail time constant 0.24 us at ss_cold).
+     - crossing run int2_vcm_switches at ss_cold (Corner crossings, Switches
+       at vcm in the second integrator)
+   * - F9
+     - The input common mode moves the first OTA's input pair and its tail.
+     - minor
+     - None needed: at ss_cold the tail keeps at least 275 mV of Vds over an input
+       common mode of 0.5 to 0.7 V, and settling moves by 0.18 us. This is
+       the input common-mode range that the datasheet will give.
+     - crossing run int1_step_cm at vin_cm = 0.5, 0.6 and 0.7 V (Corner
+       crossings, Input common-mode range)

@@ -35,7 +35,16 @@ make test    # the unit tests, then signoff run on every configuration in signof
 ```
 
 `bash .ci/run` does the same as `make test` on a fresh machine and installs
-what the image lacks. The project needs these tools of the machine image:
+what the image lacks. Other targets:
+
+| Target | What it does |
+| --- | --- |
+| `make layout` | draws the first OTA from the kit's PCells into `build/layout/ota1.gds` |
+| `make signoff` | `signoff run` on `signoff/iadc.toml` (the converter) and `signoff/ota1.toml` (the first OTA alone, drawn) |
+| `make bench BENCH=int1_step CORNER=ss_hot` | one bench at one corner |
+| `make offsets` | two converter runs at tt with the comparator's input offset at +5 mV and -5 mV (outside CI) |
+| `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, and the review runs (outside CI) |
+ The project needs these tools of the machine image:
 ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, the IHP SG13G2
 kit under `PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off
 tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
@@ -106,9 +115,11 @@ which CI prints.
 | `rtl/` | Conversion logic in SystemVerilog, and the shell that runs it in ngspice through d_cosim |
 | `benches/` | ngspice decks, one a bench |
 | `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), and the generator of the results table |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `layout/` | The script that draws the first OTA, and the one that plots it |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `crossings/` | The configuration of the corner crossings, outside CI |
 | `tests/` | Unit tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design note with the error budget, design review table, design notes |
+| `doc/` | Design note with the error budget, design review table, design notes, corner crossings, the drawn first OTA |
 
 ## Ports
 
