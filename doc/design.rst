@@ -21,11 +21,11 @@ Error budget
 ------------
 
 We split the error of a conversion among the sources below and set a block
-target from each share. The measured column is the first cut, from the
-schematic runs named in the last column (`signoff sim`, one run per corner,
-the revision that first measured them, gear at first order; the converter
-figures are from this revision, gear at second order). Where a figure spans
-corners it is the range over tt, ss_hot, ss_cold and ff_hot.
+target from each share. The measured column comes from the clean-clone CI run
+of revision 4ed8c05 (`signoff run signoff/iadc.toml`), with the first OTA
+from its extracted layout and every other block from its schematic, unless a
+row names another run. Where a figure spans corners it is the range over tt,
+ss_hot, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ corners it is the range over tt, ss_hot, ss_cold and ff_hot.
    * - Source
      - Share
      - Block target
-     - First cut, measured
+     - Measured
    * - Quantization and 12-bit rounding
      - best-fit INL 0.033% FS
      - M = 128, r = 3
@@ -42,19 +42,22 @@ corners it is the range over tt, ss_hot, ss_cold and ff_hot.
    * - kT/C
      - 26 uV rms at 27 C
      - Cs1 = 250 fF per side
-     - 25.1 to 28.1 uV rms (noise bench, estimate)
+     - 25.1 to 28.1 uV rms (noise bench, estimate, signoff sim at this
+       revision)
    * - OTA1 thermal noise
      - 15 uV rms
      - sources and sinks in strong inversion, F at most 2
-     - 20.2 to 24.1 uV rms (noise bench, estimate): over its share
+     - 19.1 to 22.7 uV rms (noise bench, estimate, signoff sim at this
+       revision): over its share
    * - Total input noise
      - 30 uV rms at tt
      - stretch limit 40 uV rms
-     - 33.2 uV at tt, 37.0 uV at ss_hot (noise bench, estimate)
+     - 32.5 uV at tt, 36.1 uV at ss_hot (noise bench, estimate)
    * - OTA1 offset and flicker noise
      - residual within +-300 uV
      - chopping + - - + from cycle 0
-     - -89.6 to +121.6 uV over 10 mismatch samples at each corner (int1_offset)
+     - -157.8 to +41.8 uV over 10 mismatch samples at each corner, and
+       -163.6 to +47.3 uV at ff_hot at 0 C (int1_offset)
    * - OTA2 offset
      - 0.43 mV input-referred
      - below 3 mV
@@ -62,13 +65,14 @@ corners it is the range over tt, ss_hot, ss_cold and ff_hot.
    * - Finite gain of OTA1
      - -0.1% gain error
      - 70 dB at rest, 60 dB over +-0.18 V per side
-     - 71.8 to 75.2 dB at rest (ota1_ac); 72.6 dB at +0.18 V at tt but
-       45.9 dB at ss_hot: missed
+     - 70.0 to 75.4 dB at rest (ota1_ac), 64.1 to 74.5 dB with the outputs
+       0.18 V off vcm per side, lowest at ss_hot
    * - Settling of integrator 1
      - 0.05% within 20 us
      - slewing under 5 us, loaded tau under 1 us at ss_hot,
        beta GBW at least 160 kHz
-     - 6.0 to 7.1 us (int1_step); beta GBW 321 to 402 kHz
+     - 6.2 to 7.2 us (int1_step); 9.5 to 10.6 us from x1 = +0.36 V at
+       trim 0 at ss_cold and ss_hot (corner crossings)
    * - Leakage into a virtual ground
      - 0.2 mV per pA of offset
      - T-switch reset
@@ -76,13 +80,14 @@ corners it is the range over tt, ss_hot, ss_cold and ff_hot.
    * - Gain error, total
      - design target +-0.2%
      - specification +-0.5%
-     - -0.10% at tt and ff_hot (adc bench, codes 3412 and 684 at +-0.4 V);
-       -0.02% at ss_cold and -0.10% at ss_hot from a bench copy with denser
-       breakpoints, outside CI
+     - -0.17% at tt, -0.10% at ss_hot, -0.24% at ff_hot (adc bench, codes
+       3410 and 684, 3412 and 684, 3410 and 686 at +-0.4 V); no figure at
+       ss_cold, where the run stops (pending)
    * - vdda current, total
      - 600 nA
      - bias 80, OTA1 300, OTA2 150, clockgen 60 nA
-     - 0.50 uA at tt over the first frame (adc bench); 0.65 uA at ff_hot
+     - 0.515 uA at tt over the first frame (adc bench); 0.500 uA at ss_hot,
+       0.663 uA at ff_hot
 
 Block targets
 -------------
@@ -93,14 +98,15 @@ Block targets
 
    * - Block
      - Target
-     - First cut, measured at tt unless named
+     - Measured at tt unless named
    * - bias
      - master (8 + trim) / 12 of ibias, at most 80 nA
      - 50.19 nA and 25.10 nA out at trim 4, 0.07 nA beyond the 50 nA input branch
    * - ota1
      - A0 70 dB, PM 65 deg in both phases, at most 300 nA
-     - 74.5 dB, 87.0 deg (worse phase), 282 nA with its 50 nA reference;
-       PM 86.6 to 91.6 deg over corners
+     - 74.85 dB, 79.2 deg (worse phase) from the extracted layout in CI;
+       298 nA with its 50 nA reference (305 nA at ff_hot, operating point of
+       the ota1_ac bench at this revision); PM 78.8 to 82.8 deg over corners
    * - ota2
      - A0 60 dB, PM 60 deg in both phases, at most 150 nA
      - 62.5 dB (hold phase), 85.4 deg, 140.6 nA; 56.8 dB in the hold phase
@@ -110,7 +116,7 @@ Block targets
      - 5.4 ns at ss_cold, 5.2 ns at tt, leakage 0.7 nA at tt
    * - clockgen
      - gap 50 ns to 1 us, early lead at least 20 ns, at most 60 nA
-     - gap 105 to 187 ns, lead 32 to 54 ns over corners, 48.7 nA
+     - gap 77 to 166 ns, lead 31 to 54 ns over corners, 48.4 nA
 
 Conversion time
 ---------------
@@ -168,12 +174,15 @@ the chop counter, the comparator and the integrator switches change one after
 another and the step is held short on purpose. Most of the CPU time is the
 evaluation of the kit's MOS model, about 2 ms a Newton iteration for some 300
 devices, so only fewer events a cycle or fewer devices would cut it further.
-The miss stands on the pending list.
+The miss stands on the pending list. The clean-clone CI run of revision
+4ed8c05 (`bash .ci/run`, four converter runs side by side, the one at
+ss_cold stopping in its second frame) took 113.3 CPU-minutes of user time and
+26 minutes on 8 cores.
 
-What the first cut leaves open
-------------------------------
+What is still open
+------------------
 
 The misses above and every part not built yet stand in the pending list of
 the sign-off configuration, with their reasons. The largest open items are the
-model, the layout of the first OTA, the logic bench and flow, the first OTA's
-gain at full swing at ss_hot, and the CPU time of a whole-converter run.
+model, the logic bench and flow, the CPU time of a whole-converter run, and
+the gain error at ff_hot against the plan's design target.

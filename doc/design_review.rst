@@ -139,7 +139,8 @@ run that covers it.
        stacks no longer swing a node to -6 V. Each attempt is in the design
        notes.
      - rows conversion_typical, supply_current, conversion, gain_error,
-       frame_decisions and chop_sequence at every corner
+       frame_decisions and chop_sequence; they hold at tt, ss_hot and ff_hot,
+       and at ss_cold the CI run still stops in the second frame (pending)
    * - F2
      - The first OTA's gain with the outputs 0.18 V off vcm is 46 dB at
        ss_hot, because the PMOS cascodes share the sources' gate line.

@@ -52,34 +52,36 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-The figures come from the clean-clone CI run of revision 79b123a
-(`bash .ci/run` with an empty HOME, on 2026-12-23), whose `signoff run
-signoff/iadc.toml` ended `SIGNOFF OPEN`. The run took 40 minutes on 8 cores
-and 109.5 CPU-minutes of user time. The revisions after it change only documents,
-the Makefile's `adc` target and the columns that the converter bench writes
-after its run. Every figure comes
-from the schematic netlists with estimated wire loads. The first OTA is not
-drawn yet, so no figure comes from an extracted layout, and the model is not
-built yet. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V,
-0 C), ff_hot (1.32 V, 70 C). The table is written by
-`scripts/results_table.py` from the run's `spec/values.csv`. input_noise is
-an estimate from schematic .noise plus kT/C.
+The figures come from the clean-clone CI run of revision 4ed8c05
+(`bash .ci/run` with an empty HOME, on 2026-12-24), whose `signoff run
+signoff/iadc.toml` ended `SIGNOFF OPEN` and whose `signoff run
+signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 26 minutes on 8
+cores and 113.3 CPU-minutes of user time. The revisions after it change only
+documents. The first OTA comes from its extracted layout (capacitance only)
+in every bench that holds it, and every other block from its schematic with
+estimated wire loads. In the Source column, "configured" marks a bench whose
+only block is the first OTA, and "schematic" a bench that holds at least one
+block from its schematic. The model is not built yet. Corners: tt
+(1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C), ff_hot (1.32 V,
+70 C); int1_residual_offset_fast_cold is judged at ff_hot with the
+temperature at 0 C. The table is written by `scripts/results_table.py` from
+the run's `spec/values.csv`. input_noise is an estimate from .noise plus kT/C.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| supply_current (uA) | <= 1.5 | 0.4976 |  |  |  | schematic |
-| conversion_typical (LSB) | <= 12 | 1.34 |  |  |  | schematic |
+| supply_current (uA) | <= 1.5 | 0.515 |  |  |  | schematic |
+| conversion_typical (LSB) | <= 12 | 3.34 |  |  |  | schematic |
 | conversion (LSB) | <= 12 | no figure | no figure | no figure | no figure | none |
 | gain_error (%) | -0.5 to 0.5 | no figure | no figure | no figure | no figure | none |
-| ota1_dc_gain (dB) | >= 60 | 74.45 | 71.78 | 75.14 | 72 | schematic |
-| ota1_phase_margin (deg) | >= 55 | 86.97 | 88.27 | 90.71 | 86.63 | schematic |
-| int1_settling (us) | <= 20 | 5.743 | 6.723 | 6.129 | 5.58 | schematic |
-| int1_residual_offset (uV) | -300 to 300 | -66.38 to 95.41 (10 samples) | -83.87 to 105.7 (10 samples) | -50.78 to 89.53 (10 samples) | -100.1 to 130.4 (10 samples) | schematic |
+| ota1_dc_gain (dB) | >= 60 | 74.85 | 72.61 | 75.43 | 70.01 | configured |
+| ota1_phase_margin (deg) | >= 55 | 79.24 | 81.36 | 82.81 | 78.83 | configured |
+| int1_settling (us) | <= 20 | 6.275 | 7.246 | 6.525 | 6.178 | schematic |
+| int1_residual_offset (uV) | -300 to 300 | -131.5 to 41.75 (10 samples) | -121.5 to 27.67 (10 samples) | -104.9 to 27.95 (10 samples) | -157.8 to 2.731 (10 samples) | schematic |
 | ota2_phase_margin (deg) | >= 55 | 85.4 | 85.74 | 85.73 | 85.26 | schematic |
 | inl (% FS) | <= 0.05 |  | no figure |  |  | none |
 | inl_stretch (stretch) (% FS) | <= 0.02 |  | no figure |  |  | none |
 | model_agreement (LSB) | <= 4 | no figure | no figure | no figure |  | none |
-| input_noise (stretch) (uV rms) | <= 40 | 33.21 | 37.03 | 34.28 | 34.6 | schematic |
+| input_noise (stretch) (uV rms) | <= 40 | 32.54 | 36.08 | 33.11 | 33.99 | configured |
 | logic_bench_failures (checks) | <= 0 | no figure |  |  |  | none |
 | logic_reset_unknowns (outputs) | <= 0 | no figure |  |  |  | none |
 | flow_setup_slack_slow (ns) | >= 0 | no figure |  |  |  | none |
@@ -87,25 +89,41 @@ an estimate from schematic .noise plus kT/C.
 | flow_setup_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
 | flow_hold_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
 | flow_route_violations (violations) | <= 0 | no figure |  |  |  | none |
-| phase_gap (ns) | >= 50 | 127.8 | 185.7 | 158.3 | 105 | schematic |
-| phase_gap_max (ns) | <= 1000 | 128.5 | 186.6 | 159.1 | 105.7 | schematic |
-| early_lead (ns) | >= 20 | 36.89 | 54.32 | 44.55 | 31.78 | schematic |
+| frame_decisions (decisions) | <= 0 | no figure | no figure | no figure | no figure | none |
+| chop_sequence (cycles) | <= 0 | no figure | no figure | no figure | no figure | none |
+| ota1_gain_swing (dB) | >= 60 | 74.53 | 64.09 | 69.75 | 69.24 | configured |
+| int1_residual_offset_fast_cold (uV) | -300 to 300 |  |  |  | -163.6 to 47.34 (10 samples) | schematic |
+| phase_gap (ns) | >= 50 | 106.3 | 165.6 | 150.9 | 76.77 | schematic |
+| phase_gap_max (ns) | <= 1000 | 108.1 | 167.6 | 152.2 | 77.91 | schematic |
+| early_lead (ns) | >= 20 | 36.55 | 54.07 | 44.39 | 31.26 | schematic |
 | chop_start (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | first_decision (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| clockgen_current (nA) | <= 60 | 48.67 |  |  |  | schematic |
+| clockgen_current (nA) | <= 60 | 48.35 |  |  |  | schematic |
 
-A row that stops at one corner has no entry in the run's values at any
-corner. For conversion and gain_error the converter bench of the same run
-printed 1.34 LSB and -0.098% at tt and at ff_hot (codes 3412 and 684 at
-+0.4 V and -0.4 V, ideal 3413.3 and 682.7), 128 decisions in each frame, and
-0.498 uA of vdda current over the first frame at tt. The bench stops at
-ss_hot and ss_cold with ngspice's timestep too small, a Newton solve that
-diverges at a switching event with the kit's MOS model through OSDI. A copy of the bench with denser breakpoints converts at
-all four corners (codes 3412 and 684, and 3413 and 683 at ss_cold) but takes
-51 to 54 CPU-minutes a corner, so CI runs the cheaper pattern and the rows at
-the slow corners are on the pending list with those figures. Figures not met
-and parts not built yet are listed, with their reasons, in `signoff/pending`,
-which CI prints.
+A row that misses at one corner has no entry in the run's values at any
+corner. At ss_cold the converter run stopped with ngspice's timestep too
+small at 13925.2 us, in the second frame, a Newton solve that diverges at a
+switching event with the kit's MOS model through OSDI, so conversion,
+gain_error, frame_decisions and chop_sequence are on the pending list with a
+reason that starts with 'tool:'. At the other corners the converter bench of
+the same run printed these figures:
+
+| Figure | tt | ss_hot | ff_hot |
+| --- | --- | --- | --- |
+| Codes at +0.4 V and -0.4 V | 3410, 684 | 3412, 684 | 3410, 686 |
+| Code error (LSB) | 3.34 | 1.34 | 3.34 |
+| Gain error (%) | -0.171 | -0.0982 | -0.245 |
+| Decisions in frames 1 and 2 | 128, 128 | 128, 128 | 128, 128 |
+| Wrong chop states | 0 | 0 | 0 |
+| vdda current over frame 1 (uA) | 0.515 | 0.500 | 0.663 |
+| x1 and x2 swing (V) | 0.352, 0.317 | 0.334, 0.269 | 0.342, 0.300 |
+| x1 and x2 common mode at the first frame (mV) | 14.9, 23.1 | 8.8, 22.5 | 26.9, 24.1 |
+| x1 after the last reset (uV) | -0.0582 | -0.0121 | -0.121 |
+
+The first OTA alone (`signoff/ota1.toml`, extracted) gives a DC gain in its
+integrator feedback of 70.01 (ff_hot) to 75.43 dB (ss_cold) against the plan's 70 dB, on a cell of
+9614 um2. Figures not met and parts not built yet are listed, with their
+reasons, in `signoff/pending`, which CI prints.
 
 ## Files
 
