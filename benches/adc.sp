@@ -84,7 +84,7 @@ vstep_late step_late 0 pulse(0 1 62n 64n 256n 128n 25u)
 rstep_late step_late 0 1g
 
 * Breakpoints alone left steps of 12 to 24 ns while the late phase rose at the slow corners. A
-* smooth waveform on a bench-only capacitor bounds the step to about 3.5 ns through the supply
+* smooth waveform on a bench-only capacitor bounds the step to about 4 ns through the supply
 * ramp and from 30 ns to 330 ns after every clock edge. It acts through the truncation error of
 * its capacitor, so the integration order is kept. A 7 ns bound still let one solve diverge at
 * ss_cold.

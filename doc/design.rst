@@ -22,7 +22,7 @@ Error budget
 
 We split the error of a conversion among the sources below and set a block
 target from each share. The measured column comes from the clean-clone CI run
-of revision 4ed8c05 (`signoff run signoff/iadc.toml`), with the first OTA
+of revision e00ef19 (`signoff run signoff/iadc.toml`), with the first OTA
 from its extracted layout and every other block from its schematic, unless a
 row names another run. Where a figure spans corners it is the range over tt,
 ss_hot, ss_cold and ff_hot.
@@ -80,14 +80,14 @@ ss_hot, ss_cold and ff_hot.
    * - Gain error, total
      - design target +-0.2%
      - specification +-0.5%
-     - -0.17% at tt, -0.10% at ss_hot, -0.24% at ff_hot (adc bench, codes
-       3410 and 684, 3412 and 684, 3410 and 686 at +-0.4 V); no figure at
-       ss_cold, where the run stops (pending)
+     - -0.17% at tt, -0.10% at ss_hot, -0.02% at ss_cold, -0.24% at ff_hot
+       (adc bench, codes 3410 and 684, 3412 and 684, 3413 and 683, 3410 and
+       686 at +-0.4 V): ff_hot is over the design target
    * - vdda current, total
      - 600 nA
      - bias 80, OTA1 300, OTA2 150, clockgen 60 nA
-     - 0.515 uA at tt over the first frame (adc bench); 0.500 uA at ss_hot,
-       0.663 uA at ff_hot
+     - 0.515 uA at tt over the first frame (adc bench); 0.490 to 0.663 uA
+       over the corners
 
 Block targets
 -------------
@@ -128,13 +128,13 @@ retries a rejected step from the failed iterate, so a Newton solve that
 diverges at a switching event either stops the run or leaves latches in their
 other state. The bench therefore bounds the step around every clock edge:
 breakpoints at 2 to 510 ns after each edge, doubling, and a smooth bench-only
-waveform whose truncation error holds the step near 7 ns from 30 to 330 ns
+waveform whose truncation error holds the step near 4 ns from 30 to 330 ns
 after each edge and through the supply ramp. Between the windows the step cap
-is 1 us. The figures below are from copies of this bench run outside CI on
-this machine, with the clock generator of this revision and the first OTA
-(extracted) before its sources were widened, one ngspice thread each with six
-other runs beside them (gear at second order, reltol = 1e-4). Time points and
-iterations are ngspice's own counts.
+is 1 us. The figures below are from the clean-clone CI run of revision
+e00ef19, four converter runs side by side on 8 cores, one ngspice thread
+each (gear at second order, reltol = 1e-4). CPU is ngspice's own count for
+the transient, and time points and iterations are its own counts, over the
+291 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -146,38 +146,39 @@ iterations are ngspice's own counts.
      - Newton iterations a cycle
      - Codes at +-0.4 V
    * - tt
-     - 29.2 CPU-minutes
-     - 855
-     - 3007
-     - 3412, 684
+     - 30.6 CPU-minutes
+     - 1017
+     - 3407
+     - 3410, 684
    * - ss_hot
-     - 27.2 CPU-minutes
-     - 816
-     - 2886
-     - 3412, 683
+     - 29.7 CPU-minutes
+     - 973
+     - 3283
+     - 3412, 684
    * - ss_cold
-     - 26.7 CPU-minutes
-     - 811
-     - 2847
+     - 29.8 CPU-minutes
+     - 983
+     - 3289
      - 3413, 683
    * - ff_hot
-     - 26.7 CPU-minutes
-     - 849
-     - 2960
-     - 3408, 685
+     - 30.6 CPU-minutes
+     - 1011
+     - 3367
+     - 3410, 686
 
-That is 6.1 CPU-s a cycle at tt, about 13 CPU-minutes for one 128-cycle
-conversion, against a budget of 3 CPU-s a cycle. In frame 1 at tt, 517 of
-the 617 points a cycle that the bench saves fall in the first 330 ns after
-the two clock edges of a cycle, where the phase drivers,
-the chop counter, the comparator and the integrator switches change one after
-another and the step is held short on purpose. Most of the CPU time is the
-evaluation of the kit's MOS model, about 2 ms a Newton iteration for some 300
-devices, so only fewer events a cycle or fewer devices would cut it further.
-The miss stands on the pending list. The clean-clone CI run of revision
-4ed8c05 (`bash .ci/run`, four converter runs side by side, the one at
-ss_cold stopping in its second frame) took 113.3 CPU-minutes of user time and
-26 minutes on 8 cores.
+That is 6.3 CPU-s a cycle at tt, about 13.5 CPU-minutes for one 128-cycle
+conversion, against a budget of 3 CPU-s a cycle. With the step bounded near
+7 ns instead of 4 ns (attempt 6 of the design notes, runs outside CI) a
+run took 855 time
+points and 3007 iterations a cycle at tt, and in frame 1 517 of the 617 points
+a cycle that the bench saves fell in the first 330 ns after the two clock
+edges, where the phase drivers, the chop counter, the comparator and the
+integrator switches change one after another and the step is held short on
+purpose. That bound let one run at ss_cold diverge in CI. Most of the CPU
+time is the evaluation of the kit's MOS model, about 2 ms a Newton iteration
+for some 300 devices, so only fewer events a cycle or fewer devices would cut
+it further. The miss stands on the pending list. The whole CI run took
+139.0 CPU-minutes of user time and 32 minutes on 8 cores.
 
 What is still open
 ------------------

@@ -211,18 +211,26 @@ Whole converter bench
 - Attempt 6: the same waveform also through the supply ramp, with the window
   widened to 30 to 330 ns after every edge, on top of the breakpoints of
   attempt 1. tt, ss_hot and ss_cold converted with a clean chop sequence:
-  3412 and 684, 3412 and 683, 3413 and 683. It took 605 to 629 time points,
-  about 3.5 Newton iterations a point and 27 to 29 CPU-minutes a run. This
-  is the sign-off bench.
+  3412 and 684, 3412 and 683, 3413 and 683. It took 605 to 629 saved time
+  points a cycle, about 3.5 Newton iterations a point and 27 to 29
+  CPU-minutes a run.
 - Attempt 7: the clean-clone CI run of e020da2, with the bench of attempt 6
   and the first OTA resized and redrawn. tt, ss_hot and ff_hot converted
   (3410 and 684, 3412 and 684, 3410 and 686, clean chop sequences, 25 to
   26 CPU-minutes each). ss_cold stopped at 13925.2 us, 200 ns after a rising
   clock edge. That run needed 7.0 Newton iterations a time point against 3.5
   at the other corners and at ss_cold with the first OTA before its last
-  resizing, and 47 CPU-minutes to get there. Over the first 2.5 ms both first
-  OTAs needed 3.3, so the extra iterations come during the frames. Their
-  cause is not found yet. The rows at ss_cold are on the pending list.
+  resizing. Over the first 2.5 ms both first OTAs needed 3.3, so the extra
+  iterations came during the frames.
+- Attempt 8: the waveform of attempt 6 at half the period, which bounds the
+  step to about 4 ns in the same windows. The bench copy at ss_cold, with
+  the circuit of attempt 7, converted (3413 and 683, 128 decisions in each
+  frame, no wrong chop state) with 3.3 Newton iterations a time point and
+  about 980 time points a cycle, so the 7.0 iterations a point of attempt 7
+  came with the longer steps, not with the resized OTA alone. This is the
+  sign-off bench, and the clean-clone CI run of e00ef19 converted with it at
+  all four corners (3410 and 684, 3412 and 684, 3413 and 683, 3410 and 686 at
+  tt, ss_hot, ss_cold and ff_hot), 30 CPU-minutes a run.
 - ff_hot now gives 3408 and 685 (gain error -0.28%) where attempt 1 gave
   3412 and 684 (-0.10%); tt stays within a code. A 30 um gap device (gap
   132 ns at tt and 92 ns at ff_hot, against 106 and 77 ns) gave 3409 and 686

@@ -134,13 +134,12 @@ run that covers it.
        from the failed iterate.
      - serious
      - Breakpoints and a smooth waveform from bench-only sources hold the step
-       near 7 ns across every switching window and the supply ramp, gear at
+       near 4 ns across every switching window and the supply ramp, gear at
        second order, 1 us cap between the windows; the clock generator's NOR
        stacks no longer swing a node to -6 V. Each attempt is in the design
        notes.
      - rows conversion_typical, supply_current, conversion, gain_error,
-       frame_decisions and chop_sequence; they hold at tt, ss_hot and ff_hot,
-       and at ss_cold the CI run still stops in the second frame (pending)
+       frame_decisions and chop_sequence at every corner
    * - F2
      - The first OTA's gain with the outputs 0.18 V off vcm is 46 dB at
        ss_hot, because the PMOS cascodes share the sources' gate line.

@@ -52,27 +52,28 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-The figures come from the clean-clone CI run of revision 4ed8c05
+The figures come from the clean-clone CI run of revision e00ef19
 (`bash .ci/run` with an empty HOME, on 2026-12-24), whose `signoff run
 signoff/iadc.toml` ended `SIGNOFF OPEN` and whose `signoff run
-signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 26 minutes on 8
-cores and 113.3 CPU-minutes of user time. The revisions after it change only
-documents. The first OTA comes from its extracted layout (capacitance only)
-in every bench that holds it, and every other block from its schematic with
-estimated wire loads. In the Source column, "configured" marks a bench whose
-only block is the first OTA, and "schematic" a bench that holds at least one
-block from its schematic. The model is not built yet. Corners: tt
-(1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C), ff_hot (1.32 V,
-70 C); int1_residual_offset_fast_cold is judged at ff_hot with the
-temperature at 0 C. The table is written by `scripts/results_table.py` from
-the run's `spec/values.csv`. input_noise is an estimate from .noise plus kT/C.
+signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 32 minutes on 8
+cores and 139.0 CPU-minutes of user time. The revisions after it change only
+documents and a comment of the converter bench. The first OTA comes from its
+extracted layout (capacitance only) in every bench that holds it, and every
+other block from its schematic with estimated wire loads. In the Source
+column, "configured" marks a bench whose only block is the first OTA, and
+"schematic" a bench that holds at least one block from its schematic. The
+model is not built yet. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C),
+ss_cold (1.14 V, 0 C), ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold
+is judged at ff_hot with the temperature at 0 C. The table is written by
+`scripts/results_table.py` from the run's `spec/values.csv`. input_noise is an
+estimate from .noise plus kT/C.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | supply_current (uA) | <= 1.5 | 0.515 |  |  |  | schematic |
 | conversion_typical (LSB) | <= 12 | 3.34 |  |  |  | schematic |
-| conversion (LSB) | <= 12 | no figure | no figure | no figure | no figure | none |
-| gain_error (%) | -0.5 to 0.5 | no figure | no figure | no figure | no figure | none |
+| conversion (LSB) | <= 12 | 3.34 | 1.341 | 0.3408 | 3.34 | schematic |
+| gain_error (%) | -0.5 to 0.5 | -0.1714 | -0.09819 | -0.02495 | -0.2446 | schematic |
 | ota1_dc_gain (dB) | >= 60 | 74.85 | 72.61 | 75.43 | 70.01 | configured |
 | ota1_phase_margin (deg) | >= 55 | 79.24 | 81.36 | 82.81 | 78.83 | configured |
 | int1_settling (us) | <= 20 | 6.275 | 7.246 | 6.525 | 6.178 | schematic |
@@ -89,8 +90,8 @@ the run's `spec/values.csv`. input_noise is an estimate from .noise plus kT/C.
 | flow_setup_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
 | flow_hold_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
 | flow_route_violations (violations) | <= 0 | no figure |  |  |  | none |
-| frame_decisions (decisions) | <= 0 | no figure | no figure | no figure | no figure | none |
-| chop_sequence (cycles) | <= 0 | no figure | no figure | no figure | no figure | none |
+| frame_decisions (decisions) | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| chop_sequence (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | ota1_gain_swing (dB) | >= 60 | 74.53 | 64.09 | 69.75 | 69.24 | configured |
 | int1_residual_offset_fast_cold (uV) | -300 to 300 |  |  |  | -163.6 to 47.34 (10 samples) | schematic |
 | phase_gap (ns) | >= 50 | 106.3 | 165.6 | 150.9 | 76.77 | schematic |
@@ -100,30 +101,22 @@ the run's `spec/values.csv`. input_noise is an estimate from .noise plus kT/C.
 | first_decision (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | clockgen_current (nA) | <= 60 | 48.35 |  |  |  | schematic |
 
-A row that misses at one corner has no entry in the run's values at any
-corner. At ss_cold the converter run stopped with ngspice's timestep too
-small at 13925.2 us, in the second frame, a Newton solve that diverges at a
-switching event with the kit's MOS model through OSDI, so conversion,
-gain_error, frame_decisions and chop_sequence are on the pending list with a
-reason that starts with 'tool:'. At the other corners the converter bench of
-the same run printed these figures:
+The converter bench of the same run printed these figures besides its rows:
 
-| Figure | tt | ss_hot | ff_hot |
-| --- | --- | --- | --- |
-| Codes at +0.4 V and -0.4 V | 3410, 684 | 3412, 684 | 3410, 686 |
-| Code error (LSB) | 3.34 | 1.34 | 3.34 |
-| Gain error (%) | -0.171 | -0.0982 | -0.245 |
-| Decisions in frames 1 and 2 | 128, 128 | 128, 128 | 128, 128 |
-| Wrong chop states | 0 | 0 | 0 |
-| vdda current over frame 1 (uA) | 0.515 | 0.500 | 0.663 |
-| x1 and x2 swing (V) | 0.352, 0.317 | 0.334, 0.269 | 0.342, 0.300 |
-| x1 and x2 common mode at the first frame (mV) | 14.9, 23.1 | 8.8, 22.5 | 26.9, 24.1 |
-| x1 after the last reset (uV) | -0.0582 | -0.0121 | -0.121 |
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| Codes at +0.4 V and -0.4 V | 3410, 684 | 3412, 684 | 3413, 683 | 3410, 686 |
+| Decisions in frames 1 and 2 | 128, 128 | 128, 128 | 128, 128 | 128, 128 |
+| vdda current over frame 1 (uA) | 0.515 | 0.500 | 0.490 | 0.663 |
+| x1 and x2 swing (V) | 0.343, 0.307 | 0.334, 0.269 | 0.333, 0.285 | 0.342, 0.299 |
+| x1 and x2 common mode at the first frame (mV) | 14.9, 23.0 | 8.8, 22.4 | 6.5, 20.5 | 26.9, 24.1 |
+| x1 after the last reset (uV) | -0.0629 | -0.0403 | -0.0943 | -0.0782 |
 
 The first OTA alone (`signoff/ota1.toml`, extracted) gives a DC gain in its
-integrator feedback of 70.01 (ff_hot) to 75.43 dB (ss_cold) against the plan's 70 dB, on a cell of
-9614 um2. Figures not met and parts not built yet are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+integrator feedback of 70.01 (ff_hot) to 75.43 dB (ss_cold) against the plan's
+70 dB, on a cell of 9614 um2. The rows still open are the model's, the logic
+bench's and the flow's, which are not built yet. They and the plan targets not
+met are listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Files
 
