@@ -183,7 +183,7 @@ Whole converter bench
   254 ns had grown to 12 to 24 ns while the late phase rose.
 - Attempt 2: breakpoints every 40 ns from 0 to 480 ns after every edge, and
   every 100 ns through the supply ramp. ss_cold stopped at 4625.000 us and
-  ff_hot at 11025.000 us, both on a clock edge itself, where the helper's
+  ff_hot at 11025.000 us, both on a clock edge itself, where the bench source's
   breakpoint fell on the clock source's own.
 - Attempt 3: breakpoints at 2, 6, 14, 30, 62 and 90 ns, every 10 ns from
   100 ns to 260 ns and at 300 and 510 ns after every edge, and every 100 ns
