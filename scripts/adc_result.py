@@ -1,10 +1,9 @@
 """Code error and gain error of the whole converter from the two conversions that its bench prints."""
 
-import bisect
 import os
 import sys
 
-from wrdata import BenchDataError, column, crossings, printed_values, read_table
+from wrdata import BenchDataError, column, crossings, printed_values, read_table, value_at
 
 HALF_SCALE = 2048
 FRAME = 128
@@ -72,16 +71,6 @@ def chop_errors(times, cmp_clk, chop, windows, level, lead=5e-6):
         states = [value_at(times, chop, fire - lead) > level for fire in inside]
         counts.append(sum(state != CHOP_SEQUENCE[index % 4] for index, state in enumerate(states)))
     return counts
-
-
-def value_at(times, values, moment):
-    if not times[0] <= moment <= times[-1]:
-        raise BenchDataError("a chop reading falls outside the record")
-    index = bisect.bisect_left(times, moment)
-    if times[index] == moment:
-        return values[index]
-    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
 
 
 def main():

@@ -3,21 +3,13 @@
 import os
 import sys
 
-from wrdata import BenchDataError, column, crossings, read_table
+from wrdata import BenchDataError, column, crossings, read_table, value_at
 
 SEQUENCE = (1, 0, 0, 1)     # chop state of cycles 0 to 3 after the reset phase, 1 = straight
 
 
 def edges(times, values, level):
     return crossings(times, values, level, True), crossings(times, values, level, False)
-
-
-def level_at(times, values, moment):
-    for index in range(1, len(times)):
-        if times[index] >= moment:
-            share = (moment - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise BenchDataError("the run ends too early")
 
 
 def gaps(falls, rises):
@@ -61,7 +53,7 @@ def figures(times, columns, path):
     phases2 = [(rise, fall) for rise, fall in phases2 if fall is not None]
     if len(phases2) < len(SEQUENCE):
         raise BenchDataError(f"only {len(phases2)} whole phi2 phases after the reset phase")
-    states = [int(level_at(times, signal["chop"], 0.5 * (rise + fall)) > level) for rise, fall in phases2[:len(SEQUENCE)]]
+    states = [int(value_at(times, signal["chop"], 0.5 * (rise + fall)) > level) for rise, fall in phases2[:len(SEQUENCE)]]
 
     end_of_first = phases2[0][1]
     first_bit_errors = 0

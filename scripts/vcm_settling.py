@@ -4,17 +4,9 @@ import math
 import os
 import sys
 
-from wrdata import BenchDataError, column, crossings, read_table
+from wrdata import BenchDataError, column, crossings, read_table, value_at
 
 NODES = {"topp": "phi1e", "topn": "phi1e", "midp": "int_rst_b", "midn": "int_rst_b"}
-
-
-def value_at(times, values, moment):
-    for index in range(1, len(times)):
-        if times[index] >= moment:
-            share = (moment - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    raise BenchDataError("the run ends too early")
 
 
 def last_window(times, phase):

@@ -1,5 +1,6 @@
 """Readers for the files and logs that the benches leave in their run folder."""
 
+import bisect
 import math
 import re
 
@@ -84,3 +85,14 @@ def crossings(times, values, level, rising):
             share = (level - before) / (after - before)
             found.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return found
+
+
+def value_at(times, values, moment):
+    """Values linearly interpolated at a moment within the record."""
+    if not times or not times[0] <= moment <= times[-1]:
+        raise BenchDataError(f"{moment:.6g} s lies outside the record")
+    index = bisect.bisect_left(times, moment)
+    if times[index] == moment:
+        return values[index]
+    share = (moment - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
