@@ -56,8 +56,10 @@ The figures come from the clean-clone CI run of revision e00ef19
 (`bash .ci/run` with an empty HOME, on 2026-12-24), whose `signoff run
 signoff/iadc.toml` ended `SIGNOFF OPEN` and whose `signoff run
 signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 32 minutes on 8
-cores and 139.0 CPU-minutes of user time. The revisions after it change only
-documents and a comment of the converter bench. The first OTA comes from its
+cores and 139.0 CPU-minutes of user time. The revisions after it change
+documents and a comment of the converter bench, and move three copies of the
+measurement scripts' interpolation into one reader, which gives the same
+figures on that run's folders. The first OTA comes from its
 extracted layout (capacitance only) in every bench that holds it, and every
 other block from its schematic with estimated wire loads. In the Source
 column, "configured" marks a bench whose only block is the first OTA, and
