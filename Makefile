@@ -3,12 +3,20 @@ CORNER ?= tt
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iadc_cosim.vvp
+MODEL := build/model/run_model.vvp
 
-.PHONY: all logic adc offsets bench test unit signoff clean
+.PHONY: all logic model adc offsets bench test unit signoff clean
 
-all: logic
+all: logic model
 
 logic: $(LOGIC)
+
+model: $(MODEL)
+
+# the package in the model's file comes first, and its timescale covers the logic
+$(MODEL): model/iadc_modulator.sv model/run_model.sv rtl/iadc_logic.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ model/iadc_modulator.sv model/run_model.sv rtl/iadc_logic.sv
 
 # the shell comes first, so its coarse timescale covers the logic too
 $(LOGIC): rtl/iadc_cosim.sv rtl/iadc_logic.sv
