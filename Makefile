@@ -75,6 +75,20 @@ crossings: layout
 	cat $(CROSSINGS_OUT)/blocks.log $(CROSSINGS_OUT)/offset.log $(CROSSINGS_OUT)/worst_start.log $(CROSSINGS_OUT)/vcm_switches.log $(CROSSINGS_OUT)/input_cm.log
 	test ! -e $(CROSSINGS_OUT)/failed
 
+# The self-checking logic bench around the model. Inside signoff it builds in the run's folder.
+# Its log is printed only after a clean run, so that a run error never shows a figure.
+LOGIC_BENCH_DIR = $(or $(SIGNOFF_DIR),build/model)
+LOGIC_BENCH_LOG = $(LOGIC_BENCH_DIR)/logic_bench.log
+
+.PHONY: logic_bench
+logic_bench:
+	mkdir -p $(LOGIC_BENCH_DIR)
+	iverilog -g2012 -o $(LOGIC_BENCH_DIR)/tb_logic.vvp model/iadc_modulator.sv model/tb_logic.sv rtl/iadc_logic.sv
+	vvp -n $(LOGIC_BENCH_DIR)/tb_logic.vvp +params=tests/cases/model_plan.params +seed=1 > $(LOGIC_BENCH_LOG) 2>&1 \
+	    && ! grep -q -E 'VVP ERROR|FATAL|ERROR:|Segmentation' $(LOGIC_BENCH_LOG) \
+	    || { cat $(LOGIC_BENCH_LOG) >&2; exit 1; }
+	cat $(LOGIC_BENCH_LOG)
+
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet pytest
