@@ -3,12 +3,20 @@ CORNER ?= tt
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic/iadc_cosim.vvp
+MODEL := build/model/run_model.vvp
 
-.PHONY: all logic adc offsets bench test unit signoff clean
+.PHONY: all logic model adc offsets bench test unit signoff clean
 
-all: logic
+all: logic model
 
 logic: $(LOGIC)
+
+model: $(MODEL)
+
+# the package in the model's file comes first, and its timescale covers the logic
+$(MODEL): model/iadc_modulator.sv model/run_model.sv rtl/iadc_logic.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ model/iadc_modulator.sv model/run_model.sv rtl/iadc_logic.sv
 
 # the shell comes first, so its coarse timescale covers the logic too
 $(LOGIC): rtl/iadc_cosim.sv rtl/iadc_logic.sv
@@ -66,6 +74,20 @@ crossings: layout
 	signoff sim $(CROSSINGS_CONFIG) int1_step_cm --corner ss_cold --at vin_cm=0.5,0.6,0.7 -j 2 --out $(CROSSINGS_OUT)/input_cm > $(CROSSINGS_OUT)/input_cm.log 2>&1 || echo input_cm >> $(CROSSINGS_OUT)/failed
 	cat $(CROSSINGS_OUT)/blocks.log $(CROSSINGS_OUT)/offset.log $(CROSSINGS_OUT)/worst_start.log $(CROSSINGS_OUT)/vcm_switches.log $(CROSSINGS_OUT)/input_cm.log
 	test ! -e $(CROSSINGS_OUT)/failed
+
+# The self-checking logic bench around the model. Inside signoff it builds in the run's folder.
+# Its log is printed only after a clean run, so that a run error never shows a figure.
+LOGIC_BENCH_DIR = $(or $(SIGNOFF_DIR),build/model)
+LOGIC_BENCH_LOG = $(LOGIC_BENCH_DIR)/logic_bench.log
+
+.PHONY: logic_bench
+logic_bench:
+	mkdir -p $(LOGIC_BENCH_DIR)
+	iverilog -g2012 -o $(LOGIC_BENCH_DIR)/tb_logic.vvp model/iadc_modulator.sv model/tb_logic.sv rtl/iadc_logic.sv
+	vvp -n $(LOGIC_BENCH_DIR)/tb_logic.vvp +params=tests/cases/model_plan.params +seed=1 > $(LOGIC_BENCH_LOG) 2>&1 \
+	    && ! grep -q -E 'VVP ERROR|FATAL|ERROR:|Segmentation' $(LOGIC_BENCH_LOG) \
+	    || { cat $(LOGIC_BENCH_LOG) >&2; exit 1; }
+	cat $(LOGIC_BENCH_LOG)
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
