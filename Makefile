@@ -67,6 +67,11 @@ crossings: layout
 	cat $(CROSSINGS_OUT)/blocks.log $(CROSSINGS_OUT)/offset.log $(CROSSINGS_OUT)/worst_start.log $(CROSSINGS_OUT)/vcm_switches.log $(CROSSINGS_OUT)/input_cm.log
 	test ! -e $(CROSSINGS_OUT)/failed
 
+# the logic through the kit's stock OpenROAD flow, in a run folder of its own
+.PHONY: flow
+flow:
+	bash flow/logic_flow.sh build/flow
+
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet pytest
