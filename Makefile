@@ -89,6 +89,11 @@ logic_bench:
 	    || { cat $(LOGIC_BENCH_LOG) >&2; exit 1; }
 	cat $(LOGIC_BENCH_LOG)
 
+# the logic through the kit's stock OpenROAD flow, in a run folder of its own
+.PHONY: flow
+flow:
+	bash flow/logic_flow.sh build/flow
+
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet pytest
