@@ -94,6 +94,16 @@ logic_bench:
 flow:
 	bash flow/logic_flow.sh build/flow
 
+# Outside CI: the model against the transistor converter at the five DC inputs of the model
+# agreement row, at tt, ss_hot and ss_cold, one ngspice thread a run, side by side.
+MODEL_CHECK_OUT ?= build/model_check
+MODEL_CHECK_JOBS ?= 8
+
+.PHONY: model_check
+model_check: logic model layout
+	signoff sim model/model_check.toml model_check --corner tt,ss_hot,ss_cold --at vin=-0.45,-0.2,0,0.2,0.45 \
+	    -j $(MODEL_CHECK_JOBS) --out $(MODEL_CHECK_OUT) | tee $(MODEL_CHECK_OUT).log
+
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet pytest
@@ -101,7 +111,7 @@ $(VENV)/bin/pytest:
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: logic layout
+signoff: logic model layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
