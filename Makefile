@@ -104,6 +104,16 @@ model_check: logic model layout
 	signoff sim model/model_check.toml model_check --corner tt,ss_hot,ss_cold --at vin=-0.45,-0.2,0,0.2,0.45 \
 	    -j $(MODEL_CHECK_JOBS) --out $(MODEL_CHECK_OUT) | tee $(MODEL_CHECK_OUT).log
 
+# Outside CI: the datasheet's plots from the run folders of a sign-off run and of make model_check.
+# PLOTS_RUN and MODEL_CHECK_RUN name those runs in the plots.
+PLOTS_SIGNOFF ?= build/signoff/iadc
+
+.PHONY: plots
+plots: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pip install --quiet matplotlib
+	$(VENV)/bin/python scripts/plots.py --signoff $(PLOTS_SIGNOFF) --signoff-run "$(PLOTS_RUN)" \
+	    --model-check $(MODEL_CHECK_OUT) --model-check-run "$(MODEL_CHECK_RUN)" --out doc
+
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet pytest

@@ -162,13 +162,13 @@ let cm1_reset_mv = 1e3 * cm1_reset
 let time_points = length(time)
 let points_per_cycle = time_points / 291
 
-* WAVES FOR THE FRAME CHECK
+* WAVES FOR THE FRAME CHECK AND THE DATASHEET
 let cmp_clk = v(xdut.cmp_clk)
 let valid_out = v(valid)
 let chop = v(xdut.chop)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt cmp_clk valid_out chop
+wrdata waves.txt cmp_clk valid_out chop x1 x2
 
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"

@@ -59,13 +59,16 @@ it.
      - moderate
      - Gain of at least 60 dB over +-0.18 V per side; the model takes gain as a
        function of output from a DC sweep.
-     - rows inl and model_agreement (model not built yet, listed as pending)
+     - row inl (model_inl: the gain tables of both OTAs from a DC sweep at
+       ss_hot feed the model over the 1024-step ramp); row model_agreement
+       from make model_check, outside CI (listed as pending for its CPU)
    * - R7
      - INL definition open: 1.36 LSB from the best-fit line but 2.00 LSB from
        the endpoint line.
      - moderate
      - INL is always from the best-fit line.
-     - row inl (model not built yet, listed as pending)
+     - row inl; scripts/inl.py fits the best-fit line, and its known-answer
+       test fails for an endpoint fit
    * - R8
      - The + - - + chop sequence cancels the OTA1 offset only if it starts in
        cycle 0; a counter clocked after release gives - - + +.
@@ -112,8 +115,9 @@ it.
      - moderate
      - valid is high for exactly one clk cycle per completed frame, from the
        edge that updates code.
-     - logic known-answer bench counts one pulse a frame; the self-checking
-       logic bench around the model is not built yet (pending)
+     - row logic_bench_failures: the self-checking logic bench around the
+       model checks one valid pulse a frame from the edge that updates code;
+       the planted fault valid_two_cycles holds valid for two cycles
 
 The first circuit was then read as a designer would, netlists, benches and
 runs together. Its findings F1 to F9 stand in the table below, each with the

@@ -33,6 +33,13 @@ module run_model;
         return text.atoreal();
     endfunction
 
+    // DECISIONS OF THE FRAME
+    // bit as the logic samples it, at counts 0 to 127, for +bits
+    logic [FRAME-1:0] decisions;
+    always @(posedge clk)
+        if (rst_n && !logic_core.holding)
+            decisions[logic_core.count] <= bit_value;
+
     // WATCHDOG
     // a frame that never ends must stop the run rather than let it go on forever
     int cycles_since_valid = 0;
@@ -70,6 +77,8 @@ module run_model;
             vin = -span + 2.0 * span * step / (steps - 1);
             @(posedge valid);
             #1 $display("ramp %.9f %0d", vin, code);
+            if ($test$plusargs("bits"))
+                $display("bits %.9f %b", vin, decisions);
         end
         $finish(0);
     end

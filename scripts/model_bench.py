@@ -89,12 +89,15 @@ def transistor_code(folder, vin, header, netlist):
 def inl(folder):
     params = parameters(folder)
     ramp = run(["vvp", "-n", MODEL, f"+params={params}", f"+seed={SEED}", f"+ramp={RAMP_STEPS}",
-                f"+span={RAMP_SPAN_V}"], os.path.join(folder, "ramp.txt"), folder)
-    figures = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "inl.py")], input=ramp,
-                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    if figures.returncode != 0:
-        raise ModelBenchError(figures.stderr.strip())
-    print(figures.stdout, end="")
+                f"+span={RAMP_SPAN_V}", "+bits"], os.path.join(folder, "ramp.txt"), folder)
+
+    # the product's decimator, then the same decisions through a third CoI stage
+    for script in ("inl.py", "third_stage.py"):
+        figures = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script)], input=ramp,
+                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        if figures.returncode != 0:
+            raise ModelBenchError(figures.stderr.strip())
+        print(figures.stdout, end="")
 
 
 def check(folder):
