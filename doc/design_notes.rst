@@ -343,3 +343,107 @@ Block benches
   vntol = 1e-7 for every bench: int1_step at tt took 57 CPU-s instead of
   134 CPU-s, and its settling read 5.74 us instead of 6.12 us. The clock
   generator rows moved by under 0.2 ns and 0.5 nA.
+
+Converter run time
+------------------
+
+The model agreement row needs fifteen transistor conversions (three corners,
+five inputs), each 162 cycles from the supply ramp to the end of the first
+frame. At the 6.2 CPU-s a cycle of the CI run of e00ef19 that is about
+250 CPU-minutes, on top of the 120 CPU-minutes of the four two-conversion
+runs, against 200 CPU-minutes for the whole CI run. A 3 ms copy of the
+converter bench at tt (60 cycles, run by hand on the netlist of that CI run)
+spent 88% of its 430 CPU-s loading the matrix, that is evaluating the kit's
+MOS model, 6% factoring and 2% solving. It took 3594 Newton iterations and
+851 accepted and 304 rejected time points a cycle. About 100 time points a
+half cycle are set by the bench's step bound, the rest by the switching
+events of the clock generator, the comparator and the integrator switches,
+where the truncation error asks for steps of 0.02 to 0.5 ns.
+
+- Attempt 1 (conversion_cpu): trtol raised from 7 on the same 3 ms copy.
+  trtol = 20 cut the iterations by 23% and moved x1 at the phase ends by at
+  most 9 uV. trtol = 50 cut them by 39%, but x1 drifted from the reference
+  run by 390 uV over the first 25 cycles of the frame. trtol = 100 and 200
+  cut them by 52% and 62%, and x1 drifted by about 50 uV a cycle until
+  decisions differed from the reference run.
+- Attempt 2: reltol raised from 1e-4. 3e-4 cut the iterations by 27% with
+  45 uV of drift in x1 over 25 cycles. 1e-3 stopped with timestep too small
+  at 2300 us, and 2e-4 with trtol = 50 at 2700 us, so the looser Newton test
+  brings back the divergence at switching events.
+- Attempt 3: the bench's step bound widened from about 2.2 ns (a 50 ns sine)
+  to about 3 ns (70 ns) with trtol = 100: 55% fewer iterations, and the same
+  drift as trtol = 100 alone (1.2 mV in x1 over 25 cycles).
+- So none of the settings that keep x1 within 10 uV of the reference saves
+  more than a quarter of the CPU, and the fifteen conversions do not fit in
+  CI. They run outside it, side by side, in make model_check, and the row
+  stays on the pending list with the figures of that run. Fewer switching
+  events a cycle or a cheaper model evaluation would be needed to bring them
+  back.
+
+Model and its parameters
+------------------------
+
+- Icarus 13 crashed on a string queue and on a string cast inside a task,
+  ran a case on strings wrongly, read "\r" as a plain r and rejected queues
+  as function arguments. The model keeps its strings at module level, uses
+  an if-chain and character codes, and holds the gain tables in flat arrays.
+  Some of its run-time errors print VVP ERROR and carry on, so the logic
+  bench and the model benches treat such a line as a failed run.
+- The first 1024-step ramp took 17.5 CPU-s in Icarus. Static functions, a
+  table search that starts from the last row and a single solve step in
+  phi1 brought it to 5.5 CPU-s.
+- The block bench for settling stopped with timestep too small at 0.51 us
+  at ss_cold, in the supply ramp, where the latches and the bias take their
+  state under long steps. A bench-only sine on its own capacitor bounds the
+  step through the ramp and the measured phi2, as in the converter bench.
+- The OTA gain decks needed gmin stepping at every operating point (9.7 CPU-s
+  at ss_hot). A DC sweep of the hold current with AC runs at its points and
+  noopiter brought them to 3.3 CPU-s.
+- At the phi2e edge x1 first jumps 0.30 to 0.33 V away from its final value
+  and x2 about 0.09 V, and only then slews. The settling fit starts at the
+  peak of that kick, and reproduces the transistors' 0.05% settling time
+  within 0.2 us.
+- The parasitic capacitance at the first OTA's summing node is 152 fF a
+  side, 61% of Cs1: 15 fF of wire and 137 fF of the weak-inversion input
+  pair. The model's feedback factor carries it.
+- At ss_hot the first OTA's gain falls to 65.3 dB at +-0.35 V, 59.0 dB at
+  +-0.40 V and 46.5 dB at +-0.50 V differential output. The converter's x1
+  stays within 0.34 V there, and the gain table carries the fall into the
+  model's INL.
+- Finite gain leaks Cs1 / (Ci1 A) of the state a cycle, not 1 / A, so a flat
+  60 dB gives -0.055% of gain error where the plan's budget took -0.1%. The
+  design review's case of 60 dB at rest falling to 40 dB at +-0.36 V gives
+  0.042% FS of INL in the model, not 0.084%.
+- The model's INL at ss_hot is 0.037% FS with the product's two-stage CoI
+  decimator, which meets the specification's 0.05% but not the 0.02%
+  stretch. The same decisions through a third CoI stage give 0.029% FS, so a
+  third stage alone does not reach the stretch either. Its error is the sum
+  of x2 over the frame, which does not average out. Without noise the third
+  stage gives 0.025% FS.
+
+Logic flow
+----------
+
+- The first SDC bounded rst_n to 1 us while rst_req had a 1 us output delay
+  ahead of the falling edge. A max-delay bound to an output port has that
+  port's output delay taken off it, so the path had no required time left
+  and missed by 0.48 ns at the slow corner. The bound is now 2.5 us and
+  covers the latch setup.
+- A clean detailed route leaves an empty report, and the stock flow exits 0
+  even when routing ends with violations (a trial at 75% utilisation stopped
+  after one pass with 54). The flow script counts the report's entries and
+  requires them to match the router's last count in its log.
+- OpenSTA does not sort the path reports within a path group by slack, so
+  the timing script reports one path to every endpoint and takes the worst.
+
+Model comparison runs
+---------------------
+
+- The first make model_check run (rst_req loaded with 5 fF) stopped with
+  timestep too small at ss_hot with -0.45 V in, at 1725.12 us, as rst_req
+  fell through its buffer at the start of the first frame. The same deck
+  stopped at the same time again, and a copy with 20 fF on rst_req ran
+  through that edge. 20 fF stands for the route from the logic to the clock
+  generator, and both converter benches now carry it. The runs of that first
+  attempt that finished (tt at all five inputs, ss_hot at -0.2 and 0 V) gave
+  codes within 2 of the model's.

@@ -44,9 +44,15 @@ what the image lacks. Other targets:
 | `make bench BENCH=int1_step CORNER=ss_hot` | one bench at one corner |
 | `make offsets` | two converter runs at tt with the comparator's input offset at +5 mV and -5 mV (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, and the review runs (outside CI) |
+| `make model` | builds the real-number model of the modulator with the logic into `build/model/run_model.vvp` |
+| `make model_check` | the model against the transistor converter at -0.45, -0.2, 0, +0.2 and +0.45 V, at tt, ss_hot and ss_cold, fifteen runs side by side (outside CI, about 250 CPU-minutes) |
+| `make logic_bench` | the self-checking Icarus bench of the logic around the model |
+| `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners |
+| `make plots PLOTS_RUN=... MODEL_CHECK_RUN=...` | the datasheet's plots from the run folders of a sign-off run and of `make model_check` |
  The project needs these tools of the machine image:
 ngspice 45 with the XSPICE d_cosim model, Icarus Verilog 13, the IHP SG13G2
-kit under `PDK_ROOT`, Python 3 with venv, and `signoff`, the project's sign-off
+kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and
+Yosys (read_slang built in), Python 3 with venv, and `signoff`, the project's sign-off
 tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -126,13 +132,15 @@ met are listed, with their reasons, in `signoff/pending`, which CI prints.
 | --- | --- |
 | `analog/` | One SPICE subcircuit a block: bias, ota1, ota2, comparator, clockgen (the leaf cells), integrator1, integrator2, modulator |
 | `rtl/` | Conversion logic in SystemVerilog, and the shell that runs it in ngspice through d_cosim |
+| `model/` | Real-number SystemVerilog model of the modulator, its driver, the self-checking logic bench, and the configuration of make model_check |
+| `flow/` | The logic's run through the kit's stock OpenROAD flow: configuration, constraints, timing at the slow and fast corners |
 | `benches/` | ngspice decks, one a bench |
-| `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), and the generator of the results table |
+| `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), the model's parameters from block benches, its INL and its comparison with the transistors, the flow's figures, the generators of the results table and of the plots |
 | `layout/` | The script that draws the first OTA, and the one that plots it |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The configuration of the corner crossings, outside CI |
 | `tests/` | Unit tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design note with the error budget, design review table, design notes, corner crossings, the drawn first OTA |
+| `doc/` | Datasheet with its plots, design note with the error budget, design review table, design notes, corner crossings, the drawn first OTA |
 
 ## Ports
 
