@@ -58,9 +58,10 @@ xbuf_clk clk clk_d vddd 0 logic_buffer
 xbuf_bit bit bit_d vddd 0 logic_buffer
 xbuf_rst rst_n rst_n_d vddd 0 logic_buffer
 xbuf_req rst_req_a rst_req vddd 0 logic_buffer
-* 20 fF is the route from the logic to the clock generator, about 100 um. With 5 fF a Newton
-* solve diverged as rst_req fell at the start of the first frame (ss_hot, -0.45 V in).
-cload_req rst_req 0 20f
+* This bench keeps 5 fF on rst_req, with which it converts at every corner. With 20 fF, as
+* in the one-conversion bench, a Newton solve diverged at tt at 4575.16 us, so where the
+* solver stops still moves with any change of the deck.
+cload_req rst_req 0 5f
 
 * vectors run from the most significant bit: din = {bit, rst_n, clk}
 ain [bit_d rst_n_d clk_d] [dbit drst_n dclk] logic_in

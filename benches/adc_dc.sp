@@ -54,8 +54,9 @@ xbuf_clk clk clk_d vddd 0 logic_buffer
 xbuf_bit bit bit_d vddd 0 logic_buffer
 xbuf_rst rst_n rst_n_d vddd 0 logic_buffer
 xbuf_req rst_req_a rst_req vddd 0 logic_buffer
-* 20 fF is the route from the logic to the clock generator, about 100 um. With 5 fF a Newton
-* solve diverged as rst_req fell at the start of the first frame (ss_hot, -0.45 V in).
+* 20 fF stands for the route from the logic to the clock generator, about 100 um. With the
+* two-conversion bench's 5 fF a Newton solve diverged as rst_req fell at the start of the first
+* frame (ss_hot, -0.45 V in).
 cload_req rst_req 0 20f
 
 ain [bit_d rst_n_d clk_d] [dbit drst_n dclk] logic_in

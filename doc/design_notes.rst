@@ -444,6 +444,12 @@ Model comparison runs
   fell through its buffer at the start of the first frame. The same deck
   stopped at the same time again, and a copy with 20 fF on rst_req ran
   through that edge. 20 fF stands for the route from the logic to the clock
-  generator, and both converter benches now carry it. The runs of that first
-  attempt that finished (tt at all five inputs, ss_hot at -0.2 and 0 V) gave
-  codes within 2 of the model's.
+  generator. The runs of that first attempt that finished (tt at all five
+  inputs, ss_hot at -0.2 and 0 V) gave codes within 2 of the model's.
+- The same 20 fF in the two-conversion bench stopped its run at tt with
+  timestep too small at 4575.16 us, in the clean-clone CI run of 1e46827,
+  which was then stopped. That bench keeps 5 fF, with which it is the deck
+  that converted at every corner in CI, and only the one-conversion bench
+  carries 20 fF. A change that should only help moves the stop to another
+  event, so the risk of finding F1 is not removed by either deck, and every
+  run of both benches shows whether it finished.
