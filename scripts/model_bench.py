@@ -112,10 +112,29 @@ def check(folder):
     print(f"code_diff_lsb = {abs(model - transistors)}")
 
 
+def collect(folders):
+    """The model agreement figures of make model_check run folders, as rows of signoff's values table."""
+    rows = ["row,where,value,unit,netlist"]
+    for folder in folders:
+        name = os.path.basename(os.path.normpath(folder))
+        match = re.fullmatch(r"(tt|ss_hot|ss_cold)_vin_(-?\d+(?:\.\d+)?)", name)
+        if not match:
+            raise ModelBenchError(f"{folder}: not a model_check run folder")
+        with open(os.path.join(folder, "command.log")) as source:
+            found = re.findall(r"(?m)^code_diff_lsb = (\d+)$", source.read())
+        if len(found) != 1:
+            raise ModelBenchError(f"{folder}: no code_diff_lsb")
+        rows.append(f"model_agreement,{match.group(1)} vin={float(match.group(2)):g},{found[0]},LSB,schematic")
+    return "\n".join(rows)
+
+
 def main(argv):
     try:
+        if len(argv) > 2 and argv[1] == "collect":
+            print(collect(argv[2:]))
+            return 0
         if len(argv) != 2 or argv[1] not in ("inl", "check"):
-            raise ModelBenchError("usage: model_bench.py inl|check")
+            raise ModelBenchError("usage: model_bench.py inl|check, or collect RUN_FOLDER...")
         folder = environment("SIGNOFF_DIR")
         {"inl": inl, "check": check}[argv[1]](folder)
     except (OSError, ValueError, ModelBenchError) as error:

@@ -31,3 +31,21 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model_bench.main(["model_bench.py", "inl"]) == 1
     assert model_bench.main(["model_bench.py", "other"]) == 1
+
+
+def test_collect_run_folders(tmp_path):
+    for name, text in (("tt_vin_-0.45", "code_model = 513\ncode_diff_lsb = 2\n"), ("ss_cold_vin_0.0", "code_diff_lsb = 0\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(text)
+    rows = model_bench.collect([tmp_path / "tt_vin_-0.45", tmp_path / "ss_cold_vin_0.0"]).splitlines()
+    assert rows == ["row,where,value,unit,netlist", "model_agreement,tt vin=-0.45,2,LSB,schematic",
+                    "model_agreement,ss_cold vin=0,0,LSB,schematic"]
+
+
+@pytest.mark.parametrize("name, text", [("tt_vin_0.2", "code_model = 2730\n"), ("ff_hot_vin_0.2", "code_diff_lsb = 0\n"),
+                                        ("tt_vin_0.2", "code_diff_lsb = 1\ncode_diff_lsb = 2\n")])
+def test_collect_garbled_folder_fails(tmp_path, name, text):
+    (tmp_path / name).mkdir()
+    (tmp_path / name / "command.log").write_text(text)
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.collect([tmp_path / name])
