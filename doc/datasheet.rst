@@ -128,7 +128,7 @@ vin_minus = -0.4 V and vin_plus = +0.4 V (ideal codes 682.67 and 3413.33):
    corrected code = 2048 + (code - 2048 - offset) / gain
 
 The model at ss_hot over the 1024-step ramp, with and without the
-calibration, from the model_inl bench of the run named under the table:
+calibration, from the model_inl bench of the CI run named under Specification:
 
 .. list-table::
    :header-rows: 1
@@ -137,25 +137,275 @@ calibration, from the model_inl bench of the run named under the table:
      - Before calibration
      - After calibration
    * - INL from the best-fit line (% FS)
-     - INL_BEFORE
-     - INL_AFTER
+     - 0.0369
+     - 0.0369
    * - Gain error (%)
-     - GAIN_BEFORE
-     - GAIN_AFTER
+     - -0.0555
+     - -0.0456
    * - Offset (LSB)
-     - OFFSET_BEFORE
-     - OFFSET_AFTER
+     - -0.002
+     - -0.002
 
 The calibration leaves the INL as it is, because INL is taken from the
-best-fit line. The same decisions through a third CoI stage give
-INL_THIRD % FS, so the 0.02% stretch needs more than a third stage.
+best-fit line. The gain error left after it is the error of the two single
+calibration conversions: the model's codes at -0.4 and +0.4 V were 682 and
+3414, 1.3 and 1.4 codes from a least-squares line through the 64 ramp steps
+within 30 mV of each level. Calibrating on those two fitted codes in place
+of the single conversions leaves a gain error of -0.003% (worked out from
+the same ramp by a one-off script run on the run's ramp.txt, not by a
+bench). Averaging several conversions at each level moves the host's
+calibration toward that figure; no bench has run such an averaged
+calibration. The same decisions through a third CoI stage give
+0.0294 % FS, so the 0.02% stretch needs more than a third stage.
 
 Specification
 -------------
 
-SPEC_TABLE_INTRO
+Every row of the specification, with the design's figure at each corner
+where the row is judged. All figures except model_agreement come from the
+clean-clone CI run of revision dfe9d8d on 2026-12-24 (``bash .ci/run`` with
+an empty HOME, whose ``signoff run signoff/iadc.toml`` ended SIGNOFF OPEN,
+open only on model_agreement, and whose ``signoff run signoff/ota1.toml``
+ended SIGNOFF PASS). model_agreement comes from ``make model_check`` of the
+same revision on the same day, run outside CI because its fifteen
+transistor conversions take 211 CPU-minutes, more than the whole CI run
+may use; it is met there and stays listed as open in CI.
 
-SPEC_TABLE
+Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C) and
+ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold is judged at ff_hot
+with the temperature at 0 C. Source: "configured" marks a bench whose only
+block is the first OTA, from its extracted layout (capacitance only);
+"schematic" marks a bench that holds at least one block from its schematic,
+with the first OTA from its extracted layout wherever it is in the bench;
+"model" marks the real-number model with its parameters from block benches
+at that corner; the logic rows come from RTL simulation in Icarus and from
+the routed logic in the kit's stock flow, and have no analog corner, so
+they stand in the tt column. Offsets over the mismatch run give the range
+of the 10 fixed-seed samples; model_agreement gives the range over the five
+inputs. inl_stretch is a stretch row, missed: the model gives 0.0369% FS
+against 0.02% with two CoI stages and 0.0294% with a third (Calibration,
+above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - Source
+   * - supply_current (uA)
+     - <= 1.5
+     - 0.515
+     -
+     -
+     -
+     - schematic
+   * - conversion_typical (LSB)
+     - <= 12
+     - 3.34
+     -
+     -
+     -
+     - schematic
+   * - conversion (LSB)
+     - <= 12
+     - 3.34
+     - 1.341
+     - 0.3408
+     - 3.34
+     - schematic
+   * - gain_error (%)
+     - -0.5 to 0.5
+     - -0.1714
+     - -0.09819
+     - -0.02495
+     - -0.2446
+     - schematic
+   * - ota1_dc_gain (dB)
+     - >= 60
+     - 74.85
+     - 72.61
+     - 75.43
+     - 70.01
+     - configured
+   * - ota1_phase_margin (deg)
+     - >= 55
+     - 79.24
+     - 81.36
+     - 82.81
+     - 78.83
+     - configured
+   * - int1_settling (us)
+     - <= 20
+     - 6.275
+     - 7.246
+     - 6.525
+     - 6.178
+     - schematic
+   * - int1_residual_offset (uV)
+     - -300 to 300
+     - -131.5 to 41.75 (10 samples)
+     - -121.5 to 27.67 (10 samples)
+     - -104.9 to 27.95 (10 samples)
+     - -157.8 to 2.731 (10 samples)
+     - schematic
+   * - ota2_phase_margin (deg)
+     - >= 55
+     - 85.4
+     - 85.74
+     - 85.73
+     - 85.26
+     - schematic
+   * - inl (% FS)
+     - <= 0.05
+     -
+     - 0.03691
+     -
+     -
+     - model (schematic block benches)
+   * - inl_stretch (stretch) (% FS)
+     - <= 0.02
+     -
+     - 0.03691
+     -
+     -
+     - model (schematic block benches)
+   * - model_agreement (LSB)
+     - <= 4
+     - 0 to 2 (5 inputs)
+     - 0 to 1 (5 inputs)
+     - 0 to 1 (5 inputs)
+     -
+     - model and schematic
+   * - input_noise (stretch) (uV rms)
+     - <= 40
+     - 32.54
+     - 36.08
+     - 33.11
+     - 33.99
+     - configured
+   * - logic_bench_failures (checks)
+     - <= 0
+     - 0
+     -
+     -
+     -
+     - RTL, Icarus
+   * - logic_reset_unknowns (outputs)
+     - <= 0
+     - 0
+     -
+     -
+     -
+     - RTL, Icarus
+   * - flow_setup_slack_slow (ns)
+     - >= 0
+     - 1500
+     -
+     -
+     -
+     - routed logic, stock flow
+   * - flow_hold_slack_slow (ns)
+     - >= 0
+     - 0.4162
+     -
+     -
+     -
+     - routed logic, stock flow
+   * - flow_setup_slack_fast (ns)
+     - >= 0
+     - 1500
+     -
+     -
+     -
+     - routed logic, stock flow
+   * - flow_hold_slack_fast (ns)
+     - >= 0
+     - 0.1724
+     -
+     -
+     -
+     - routed logic, stock flow
+   * - flow_route_violations (violations)
+     - <= 0
+     - 0
+     -
+     -
+     -
+     - routed logic, stock flow
+   * - frame_decisions (decisions)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - chop_sequence (cycles)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - ota1_gain_swing (dB)
+     - >= 60
+     - 74.53
+     - 64.09
+     - 69.75
+     - 69.24
+     - configured
+   * - int1_residual_offset_fast_cold (uV)
+     - -300 to 300
+     -
+     -
+     -
+     - -163.6 to 47.34 (10 samples)
+     - schematic
+   * - phase_gap (ns)
+     - >= 50
+     - 106.3
+     - 165.6
+     - 150.9
+     - 76.77
+     - schematic
+   * - phase_gap_max (ns)
+     - <= 1000
+     - 108.1
+     - 167.6
+     - 152.2
+     - 77.91
+     - schematic
+   * - early_lead (ns)
+     - >= 20
+     - 36.55
+     - 54.07
+     - 44.39
+     - 31.26
+     - schematic
+   * - chop_start (cycles)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - first_decision (cycles)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - clockgen_current (nA)
+     - <= 60
+     - 48.35
+     -
+     -
+     -
+     - schematic
 
 Plots
 -----

@@ -38,7 +38,8 @@ ss_hot, ss_cold and ff_hot.
    * - Quantization and 12-bit rounding
      - best-fit INL 0.033% FS
      - M = 128, r = 3
-     - not measured: the model that runs the 1024-step ramp is not built yet
+     - INL 0.0369% FS at ss_hot with the model's kT/C noise (model_inl of
+       the clean-clone CI run of dfe9d8d, model)
    * - kT/C
      - 26 uV rms at 27 C
      - Cs1 = 250 fF per side
@@ -183,7 +184,9 @@ it further. The miss stands on the pending list. The whole CI run took
 What is still open
 ------------------
 
-The misses above and every part not built yet stand in the pending list of
-the sign-off configuration, with their reasons. The largest open items are the
-model, the logic bench and flow, the CPU time of a whole-converter run, and
-the gain error at ff_hot against the plan's design target.
+The misses above stand in the pending list of the sign-off configuration,
+with their reasons. The largest open items are the model comparison, which
+agrees within 2 codes but runs outside CI for its CPU, the CPU time of a
+whole-converter run, the INL stretch row (0.0369% FS, 0.0294% with a third
+CoI stage, against 0.02%), and the gain error at ff_hot against the plan's
+design target.

@@ -453,3 +453,12 @@ Model comparison runs
   carries 20 fF. A change that should only help moves the stop to another
   event, so the risk of finding F1 is not removed by either deck, and every
   run of both benches shows whether it finished.
+- make model_check of dfe9d8d, on 2026-12-24 with four jobs beside a CI
+  run, finished all fifteen conversions: the transistor codes were within 0
+  to 2 of the model's (worst 2 at tt with -0.45 and +0.45 V in, where the
+  transistors give 515 and 3581 and the model 513 and 3583). Between those
+  two inputs the model's gain error is -0.07% and the transistors' -0.20%,
+  so the model does not carry all of the converter's gain error at tt; its
+  cause is not isolated (the gain_error_target row of the pending list).
+  The conversions took
+  13.4 to 14.8 CPU-minutes of transient each, 211 in all.

@@ -45,7 +45,7 @@ what the image lacks. Other targets:
 | `make offsets` | two converter runs at tt with the comparator's input offset at +5 mV and -5 mV (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, and the review runs (outside CI) |
 | `make model` | builds the real-number model of the modulator with the logic into `build/model/run_model.vvp` |
-| `make model_check` | the model against the transistor converter at -0.45, -0.2, 0, +0.2 and +0.45 V, at tt, ss_hot and ss_cold, fifteen runs side by side (outside CI, about 250 CPU-minutes) |
+| `make model_check` | the model against the transistor converter at -0.45, -0.2, 0, +0.2 and +0.45 V, at tt, ss_hot and ss_cold, fifteen runs side by side (outside CI, about 211 CPU-minutes) |
 | `make logic_bench` | the self-checking Icarus bench of the logic around the model |
 | `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners |
 | `make plots PLOTS_RUN=... MODEL_CHECK_RUN=...` | the datasheet's plots from the run folders of a sign-off run and of `make model_check` |
@@ -58,23 +58,36 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-The figures come from the clean-clone CI run of revision e00ef19
+The figures come from the clean-clone CI run of revision dfe9d8d
 (`bash .ci/run` with an empty HOME, on 2026-12-24), whose `signoff run
-signoff/iadc.toml` ended `SIGNOFF OPEN` and whose `signoff run
-signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 32 minutes on 8
-cores and 139.0 CPU-minutes of user time. The revisions after it change
-documents and a comment of the converter bench, and move three copies of the
-measurement scripts' interpolation into one reader, which gives the same
-figures on that run's folders. The first OTA comes from its
-extracted layout (capacitance only) in every bench that holds it, and every
-other block from its schematic with estimated wire loads. In the Source
-column, "configured" marks a bench whose only block is the first OTA, and
-"schematic" a bench that holds at least one block from its schematic. The
-model is not built yet. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C),
-ss_cold (1.14 V, 0 C), ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold
-is judged at ff_hot with the temperature at 0 C. The table is written by
-`scripts/results_table.py` from the run's `spec/values.csv`. input_noise is an
-estimate from .noise plus kT/C.
+signoff/iadc.toml` ended `SIGNOFF OPEN`, open only on model_agreement, and
+whose `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 31
+minutes on 8 cores, beside the `make model_check` run below, and 118.4
+CPU-minutes of user time (the shell's `times` at the end of the run). The
+revisions after it change documents, plots and the pending list only.
+
+model_agreement comes from `make model_check` of the same revision on the
+same day, outside CI: its fifteen transistor conversions took 211
+CPU-minutes of transient, which with the rest of CI is over the 200
+CPU-minutes that CI may use, so CI lists the row as open in
+`signoff/pending`. Every conversion finished, and the codes were within 0 to
+2 of the model's.
+
+The first OTA comes from its extracted layout (capacitance only) in every
+bench that holds it, and every other block from its schematic with
+estimated wire loads. In the Source column, "configured" marks a bench whose
+only block is the first OTA, "schematic" a bench that holds at least one
+block from its schematic, and "model" the real-number model with its
+parameters from block benches at that corner. The logic rows come from RTL
+simulation and the routed logic, have no analog corner, and stand in the tt
+column. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V,
+0 C), ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold is judged at
+ff_hot with the temperature at 0 C. The table is written by
+`scripts/results_table.py` from the run's `spec/values.csv` and the values
+that `scripts/model_bench.py collect` takes from the model_check run
+folders. input_noise is an estimate from .noise plus kT/C. inl_stretch is a
+stretch row, missed: 0.0369% FS with the two-stage decimator and 0.0294% with
+a third CoI stage, against 0.02%.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -87,17 +100,17 @@ estimate from .noise plus kT/C.
 | int1_settling (us) | <= 20 | 6.275 | 7.246 | 6.525 | 6.178 | schematic |
 | int1_residual_offset (uV) | -300 to 300 | -131.5 to 41.75 (10 samples) | -121.5 to 27.67 (10 samples) | -104.9 to 27.95 (10 samples) | -157.8 to 2.731 (10 samples) | schematic |
 | ota2_phase_margin (deg) | >= 55 | 85.4 | 85.74 | 85.73 | 85.26 | schematic |
-| inl (% FS) | <= 0.05 |  | no figure |  |  | none |
-| inl_stretch (stretch) (% FS) | <= 0.02 |  | no figure |  |  | none |
-| model_agreement (LSB) | <= 4 | no figure | no figure | no figure |  | none |
+| inl (% FS) | <= 0.05 |  | 0.03691 |  |  | model (schematic block benches) |
+| inl_stretch (stretch) (% FS) | <= 0.02 |  | 0.03691 |  |  | model (schematic block benches) |
+| model_agreement (LSB) | <= 4 | 0 to 2 (5 inputs) | 0 to 1 (5 inputs) | 0 to 1 (5 inputs) |  | model and schematic |
 | input_noise (stretch) (uV rms) | <= 40 | 32.54 | 36.08 | 33.11 | 33.99 | configured |
-| logic_bench_failures (checks) | <= 0 | no figure |  |  |  | none |
-| logic_reset_unknowns (outputs) | <= 0 | no figure |  |  |  | none |
-| flow_setup_slack_slow (ns) | >= 0 | no figure |  |  |  | none |
-| flow_hold_slack_slow (ns) | >= 0 | no figure |  |  |  | none |
-| flow_setup_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
-| flow_hold_slack_fast (ns) | >= 0 | no figure |  |  |  | none |
-| flow_route_violations (violations) | <= 0 | no figure |  |  |  | none |
+| logic_bench_failures (checks) | <= 0 | 0 |  |  |  | RTL, Icarus |
+| logic_reset_unknowns (outputs) | <= 0 | 0 |  |  |  | RTL, Icarus |
+| flow_setup_slack_slow (ns) | >= 0 | 1500 |  |  |  | routed logic, stock flow |
+| flow_hold_slack_slow (ns) | >= 0 | 0.4162 |  |  |  | routed logic, stock flow |
+| flow_setup_slack_fast (ns) | >= 0 | 1500 |  |  |  | routed logic, stock flow |
+| flow_hold_slack_fast (ns) | >= 0 | 0.1724 |  |  |  | routed logic, stock flow |
+| flow_route_violations (violations) | <= 0 | 0 |  |  |  | routed logic, stock flow |
 | frame_decisions (decisions) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | chop_sequence (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | ota1_gain_swing (dB) | >= 60 | 74.53 | 64.09 | 69.75 | 69.24 | configured |
@@ -120,11 +133,17 @@ The converter bench of the same run printed these figures besides its rows:
 | x1 and x2 common mode at the first frame (mV) | 14.9, 23.0 | 8.8, 22.4 | 6.5, 20.5 | 26.9, 24.1 |
 | x1 after the last reset (uV) | -0.0629 | -0.0403 | -0.0943 | -0.0782 |
 
-The first OTA alone (`signoff/ota1.toml`, extracted) gives a DC gain in its
-integrator feedback of 70.01 (ff_hot) to 75.43 dB (ss_cold) against the plan's
-70 dB, on a cell of 9614 um2. The rows still open are the model's, the logic
-bench's and the flow's, which are not built yet. They and the plan targets not
-met are listed, with their reasons, in `signoff/pending`, which CI prints.
+The model at ss_hot (model_inl of the same run) gives an INL of 0.0369% FS,
+a gain error of -0.0555% and an offset of -0.002 LSB before the host's
+two-point calibration, and 0.0369% FS, -0.0456% and -0.002 LSB after it
+(`doc/datasheet.rst`, section "Calibration"). The first OTA alone
+(`signoff/ota1.toml`, extracted) gives a DC gain in its integrator feedback
+of 70.01 (ff_hot) to 75.43 dB (ss_cold) against the plan's 70 dB, on a cell
+of 9614 um2. Four planted faults are caught: two in circuits
+(chop_clear_on_int_rst, and ci1_half_array, which moves the model's INL),
+one in the layout (dummy_gates_floating, in `signoff/ota1.toml`) and one in
+the logic (valid_two_cycles). The rows and plan targets not met are listed,
+with their reasons, in `signoff/pending`, which CI prints.
 
 ## Files
 
