@@ -183,7 +183,7 @@ the routed logic in the kit's stock flow, and have no analog corner, so
 they stand in the tt column. Offsets over the mismatch run give the range
 of the 10 fixed-seed samples; model_agreement gives the range over the five
 inputs. inl_stretch is a stretch row, missed: the model gives 0.0369% FS
-against 0.02% with two CoI stages and 0.0294% with a third (Calibration,
+with two CoI stages and 0.0294% with a third, against 0.02% (Calibration,
 above).
 
 .. list-table::
@@ -411,7 +411,10 @@ Plots
 -----
 
 The plots are written by ``make plots`` (scripts/plots.py) from the run
-folders named in each plot.
+folders of the CI run and of make model_check named under Specification;
+each plot names its run and its source under its axes. The drawn first OTA
+is plotted by layout/plot.py from the layout that layout/ota1.py
+draws.
 
 .. figure:: model_inl.png
 

@@ -64,7 +64,11 @@ signoff/iadc.toml` ended `SIGNOFF OPEN`, open only on model_agreement, and
 whose `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 31
 minutes on 8 cores, beside the `make model_check` run below, and 118.4
 CPU-minutes of user time (the shell's `times` at the end of the run). The
-revisions after it change documents, plots and the pending list only.
+clean-clone CI run of revision 6197105, which changes documents, plots, a
+comment and the pending list, gave the same table, the same outcomes of
+both configurations and the same planted faults caught, in 25 minutes on 8
+cores and 109.1 CPU-minutes of user time. The revisions after it change
+documents only.
 
 model_agreement comes from `make model_check` of the same revision on the
 same day, outside CI: its fifteen transistor conversions took 211
