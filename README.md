@@ -159,7 +159,7 @@ with their reasons, in `signoff/pending`, which CI prints.
 | `flow/` | The logic's run through the kit's stock OpenROAD flow: configuration, constraints, timing at the slow and fast corners |
 | `benches/` | ngspice decks, one a bench |
 | `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), the model's parameters from block benches, its INL and its comparison with the transistors, the flow's figures, the generators of the results table and of the plots |
-| `layout/` | The script that draws the first OTA, and the one that plots it |
+| `layout/` | The row builder on the kit's PCells, one script a drawn cell, and the one that plots a cell |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The configuration of the corner crossings, outside CI |
 | `tests/` | Unit tests of the measurements and the logic, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
