@@ -54,6 +54,19 @@ offsets: logic layout
 	@for name in plus minus; do run=$(OFFSET)/$$name/spec/adc_offset_$$name/tt; \
 	    echo "offset $$name:" $$(grep -h -E '^(code_plus|code_minus|code_error_lsb|decisions_frame[12]|chop_errors) = ' $$run/run.log $$run/post.log); done
 
+# Outside CI: a short copy of the converter bench at ff_hot that prints OTA1's gate difference
+# at each chop edge of the first 20 cycles of frame 1.
+PROBE := build/chop_probe
+.PHONY: chop_probe
+chop_probe: logic layout
+	mkdir -p $(PROBE)
+	sed -e '/^\.control/,$$d' benches/adc.sp > $(PROBE)/chop_probe.sp
+	cat benches/chop_probe.control >> $(PROBE)/chop_probe.sp
+	cp signoff/iadc.toml $(PROBE)/probe.toml
+	printf '\n[[bench]]\nname = "chop_probe"\ndeck = "%s"\nminutes = 30\n' $(PROBE)/chop_probe.sp >> $(PROBE)/probe.toml
+	signoff sim $(PROBE)/probe.toml chop_probe --corner ff_hot --out $(PROBE)/run > $(PROBE)/run.log 2>&1
+	@grep -h '^chop_edge' $(PROBE)/run/spec/chop_probe/ff_hot/run.log
+
 bench: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -74,6 +87,15 @@ crossings: layout
 	signoff sim $(CROSSINGS_CONFIG) int1_step_cm --corner ss_cold --at vin_cm=0.5,0.6,0.7 -j 2 --out $(CROSSINGS_OUT)/input_cm > $(CROSSINGS_OUT)/input_cm.log 2>&1 || echo input_cm >> $(CROSSINGS_OUT)/failed
 	cat $(CROSSINGS_OUT)/blocks.log $(CROSSINGS_OUT)/offset.log $(CROSSINGS_OUT)/worst_start.log $(CROSSINGS_OUT)/vcm_switches.log $(CROSSINGS_OUT)/input_cm.log
 	test ! -e $(CROSSINGS_OUT)/failed
+
+# Outside CI: the residual-offset bench driven by the clock generator itself, with the mismatch
+# run of the sign-off row at every corner. It takes about 3 CPU-minutes a run.
+OFFSET_CLOCKGEN_OUT ?= build/offset_clockgen
+
+.PHONY: offset_clockgen
+offset_clockgen: layout
+	signoff sim $(CROSSINGS_CONFIG) int1_offset_clockgen --corner tt,ss_hot,ss_cold,ff_hot --samples 10 \
+	    -j $(MODEL_CHECK_JOBS) --out $(OFFSET_CLOCKGEN_OUT) | tee $(OFFSET_CLOCKGEN_OUT).log
 
 # The self-checking logic bench around the model. Inside signoff it builds in the run's folder.
 # Its log is printed only after a clean run, so that a run error never shows a figure.

@@ -49,11 +49,9 @@ XJ2P phi2 late2_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
 XK2N phi2_b late2 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
 XK2P phi2_b late2 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
 
-* LOCAL CLOCK COMPLEMENTS
-* The latches take their PMOS gates from these rather than from phi1_b and phi2_b, whose edges
-* can cross the other phase's complement. A latch then stays shut for the whole gap.
-XCK1N clock1_b phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ follows phi1 within a few ns
-XCK1P clock1_b phi1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ follows phi1 within a few ns
+* LOCAL CLOCK COMPLEMENT
+* The latches take their PMOS gates from this rather than from phi2_b, whose edges can cross
+* the other phase's complement. A latch then stays shut for the whole gap.
 XCK2N clock2_b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ follows phi2 within a few ns
 XCK2P clock2_b phi2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ follows phi2 within a few ns
 
@@ -84,45 +82,65 @@ XRSN3 int_rst_b int_rst vss vss sg13_lv_nmos w=0.15u l=1u  $ driver, switches on
 XRSP3 int_rst_b int_rst vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
 
 * CHOP COUNTER
-* Two-bit twisted ring, masters open in phi2 and slaves in phi1, so the state steps as
-* phi1 starts. The slaves are cleared by preset rather than int_rst, because int_rst ends
-* with phi1e while the slaves are still open until phi1 falls.
-XM01 state1_b phi2 master0 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
-XM02 state1_b clock2_b master0 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
-XM03 master0_b master0 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the slave input without a dip
-XM04 master0_b master0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the slave input without a dip
+* Two-bit twisted ring, masters open in phi2e and slaves while phi2 is low, so the state steps
+* in the gap after phi2. OTA1's input has settled there: stepping as phi1 starts would swap the
+* pair's gates while the Cs2 kick still holds them apart, and move that charge onto Ci1.
+* preset clears the slaves' outputs and rst_lb the masters' outputs, so the state a slave
+* holds when preset falls is the cleared one whatever the logic's delay.
+XM01 state1_b phi2e master0 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM02 state1_b clock2e_b master0 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM03 master0_b master0 clear0 vss sg13_lv_nmos w=1.2u l=0.13u  $ nand with clear, stack widened to drive the slave input without a dip
+XM0C clear0 rst_lb vss vss sg13_lv_nmos w=1.2u l=0.13u  $ nand with clear
+XM04 master0_b master0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ nand with clear
+XM0D master0_b rst_lb vdda vdda sg13_lv_pmos w=0.3u l=0.13u  $ clear, holds master0_b high while preset is
 XM05 master0_q master0_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ logic
 XM06 master0_q master0_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ logic
-XM07 master0_q clock2_b master0 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XM08 master0_q phi2 master0 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XM11 state0 phi2 master1 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
-XM12 state0 clock2_b master1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
-XM13 master1_b master1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the slave input without a dip
-XM14 master1_b master1 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the slave input without a dip
+XM07 master0_q clock2e_b master0 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XM08 master0_q phi2e master0 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XM11 state0 phi2e master1 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM12 state0 clock2e_b master1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM13 master1_b master1 clear1 vss sg13_lv_nmos w=1.2u l=0.13u  $ nand with clear, stack widened
+XM1C clear1 rst_lb vss vss sg13_lv_nmos w=1.2u l=0.13u  $ nand with clear
+XM14 master1_b master1 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ nand with clear
+XM1D master1_b rst_lb vdda vdda sg13_lv_pmos w=0.3u l=0.13u  $ clear, holds master1_b high while preset is
 XM15 master1_q master1_b vss vss sg13_lv_nmos w=0.15u l=0.5u  $ logic
 XM16 master1_q master1_b vdda vdda sg13_lv_pmos w=0.3u l=0.5u  $ logic
-XM17 master1_q clock2_b master1 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XM18 master1_q phi2 master1 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XS01 master0_b phi1 slave0 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
-XS02 master0_b clock1_b slave0 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XM17 master1_q clock2e_b master1 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XM18 master1_q phi2e master1 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS01 master0_b gate2 slave0 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS02 master0_b gate2_b slave0 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
 XS03 state0 slave0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear, drives the next master
 XS04 state0 preset vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear
 XS05 slave0_m preset vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
 XS06 state0 slave0 slave0_m vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
 XS07 state0_b state0 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the master input without a dip
 XS08 state0_b state0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the master input without a dip
-XS09 state0_b clock1_b slave0 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XS00 state0_b phi1 slave0 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XS11 master1_b phi1 slave1 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
-XS12 master1_b clock1_b slave1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS09 state0_b gate2_b slave0 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS00 state0_b gate2 slave0 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS11 master1_b gate2 slave1 vss sg13_lv_nmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
+XS12 master1_b gate2_b slave1 vdda sg13_lv_pmos w=0.3u l=0.13u  $ transmission gate, overdrives the keeper
 XS13 state1 slave1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear, drives the next master
 XS14 state1 preset vss vss sg13_lv_nmos w=0.3u l=0.13u  $ nor with clear
 XS15 slave1_m preset vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
 XS16 state1 slave1 slave1_m vdda sg13_lv_pmos w=1.2u l=0.13u  $ nor with clear
 XS17 state1_b state1 vss vss sg13_lv_nmos w=0.6u l=0.13u  $ logic, drives the master input without a dip
 XS18 state1_b state1 vdda vdda sg13_lv_pmos w=1.2u l=0.13u  $ logic, drives the master input without a dip
-XS19 state1_b clock1_b slave1 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
-XS10 state1_b phi1 slave1 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS19 state1_b gate2_b slave1 vss sg13_lv_nmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+XS10 state1_b gate2 slave1 vdda sg13_lv_pmos w=0.15u l=2u  $ feedback gate, weak keeper loses to the input
+
+* CHOP CLOCKS
+* The masters shut with phi2e, at least 20 ns before the slaves open on clock2_b. A master on
+* phi2 itself was still open through its NMOS when the slave opened at ff_hot, and the ring
+* stepped twice. sel2 ramps for a few hundred ns, so the slaves shut on late2_b, which falls
+* early on that ramp and ahead of both phi2e and phi2.
+XCK3N clock2e_b phi2e vss vss sg13_lv_nmos w=0.3u l=0.13u  $ follows phi2e within a few ns
+XCK3P clock2e_b phi2e vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ follows phi2e within a few ns
+XGN1 gate2_b late2_b gate2_s vss sg13_lv_nmos w=0.3u l=0.5u  $ nand, slow fall opens the slaves a few ns late
+XGN2 gate2_s clock2_b vss vss sg13_lv_nmos w=0.3u l=0.5u  $ nand
+XGP1 gate2_b late2_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u  $ nand, shuts the slaves as late2_b falls
+XGP2 gate2_b clock2_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u  $ nand
+XGBN gate2 gate2_b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ slave nmos gates
+XGBP gate2 gate2_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ slave nmos gates
 
 * CHOP DRIVERS
 XCHN1 chop state0 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
@@ -143,7 +161,6 @@ cw_late1_b late1_b vss 2f
 cw_late2_b late2_b vss 2f
 cw_late1 late1 vss 2f
 cw_late2 late2 vss 2f
-cw_clock1_b clock1_b vss 2f
 cw_clock2_b clock2_b vss 2f
 cw_rst_s rst_s vss 2f
 cw_rst_lb rst_lb vss 2f
@@ -153,6 +170,9 @@ cw_master0_q master0_q vss 2f
 cw_master1 master1 vss 2f
 cw_master1_b master1_b vss 2f
 cw_master1_q master1_q vss 2f
+cw_clock2e_b clock2e_b vss 2f
+cw_gate2 gate2 vss 2f
+cw_gate2_b gate2_b vss 2f
 cw_slave0 slave0 vss 2f
 cw_slave1 slave1 vss 2f
 cw_state0 state0 vss 2f

@@ -5,7 +5,7 @@
 * cascode gate. The replica runs at the cascode's own density, which gives the sinks about 40 mV
 * of Vds above their own gate voltage (0.20 V at ff_hot, 0.34 V at ss_hot) and leaves the rest
 * to the swing.
-XMCR ib ib nref vss sg13_lv_nmos w=2u l=1u  $ cascode replica, cascode W/L at the same current
+XMCR ib ib nref vss sg13_lv_nmos w=2u l=1u  $ cascode replica, cascode W/L at the same current, short for 0.2 V of sink Vds at ff_hot
 XMREF nref nref vss vss sg13_lv_nmos w=0.3u l=10u ng=2  $ reference diode 50 nA, sink density
 XMTAIL tail nref vss vss sg13_lv_nmos w=0.6u l=10u ng=4  $ tail 100 nA, four reference fingers
 XMBN1 vbp nref vss vss sg13_lv_nmos w=0.15u l=10u  $ 25 nA to the source diode, one finger
@@ -48,12 +48,12 @@ XSU4 f2 chop xn vdda sg13_lv_pmos w=0.3u l=0.13u  $ crossed
 * CASCODES
 * The cascodes sit outside the choppers. A Vth mismatch between them shifts the folding nodes, and
 * the source and input-pair output conductance turn that into an offset that is not chopped, so the
-* PMOS pair is drawn with 16 um2 of gate each. Their bulk stays on vdda, because the body effect
+* PMOS pair is drawn with 36 um2 of gate each. Their bulk stays on vdda, because the body effect
 * would take Vsd from the output swing.
-XMCP1 outp vbc xp vdda sg13_lv_pmos w=8u l=2u  $ cascode, weak inversion, large against unchopped offset
-XMCP2 outn vbc xn vdda sg13_lv_pmos w=8u l=2u  $ cascode, matched half
-XMCN1 outp ib yp vss sg13_lv_nmos w=4u l=2u  $ cascode, weak inversion, l=2u for gm ro
-XMCN2 outn ib yn vss sg13_lv_nmos w=4u l=2u  $ cascode, matched half
+XMCP1 outp vbc xp vdda sg13_lv_pmos w=12u l=3u  $ cascode, weak inversion, large against unchopped offset, l=3u for 1 dB of DC gain margin at ff_hot
+XMCP2 outn vbc xn vdda sg13_lv_pmos w=12u l=3u  $ cascode, matched half
+XMCN1 outp ib yp vss sg13_lv_nmos w=6u l=3u  $ cascode, weak inversion, l=3u for gm ro at ff_hot
+XMCN2 outn ib yn vss sg13_lv_nmos w=6u l=3u  $ cascode, matched half
 
 * LOWER FOLDING CHOPPER
 XSL1 ka chop yp vss sg13_lv_nmos w=0.3u l=0.13u  $ straight, node near 0.2 V
