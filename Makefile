@@ -23,11 +23,12 @@ $(LOGIC): rtl/iadc_cosim.sv rtl/iadc_logic.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# the script reads the schematic, so the first OTA is drawn again on every run
+# the scripts read the schematics, so the drawn cells are drawn again on every run
 .PHONY: layout
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ota1.py build/layout/ota1.gds
+	$(PYTHON_EXE) layout/comparator.py build/layout/comparator.gds
 
 # one conversion pair at the typical corner
 adc: logic layout

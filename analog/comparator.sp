@@ -4,10 +4,10 @@
 XM0 tail cmp_clk vss vss sg13_lv_nmos w=0.3u l=3u ng=1  $ tail, weak so the pair integrates long before the latch regenerates
 XM1 dp inp tail vss sg13_lv_nmos w=2u l=0.5u ng=2  $ input pair, 1 um2 each for an offset sigma near 5 mV
 XM2 dn inn tail vss sg13_lv_nmos w=2u l=0.5u ng=2  $ input pair, matched to XM1
-XM3 set_b reset_b dp vss sg13_lv_nmos w=0.5u l=0.3u ng=1  $ latch nmos, offset divided by the pair gain
-XM4 reset_b set_b dn vss sg13_lv_nmos w=0.5u l=0.3u ng=1  $ latch nmos, matched to XM3
-XM5 set_b reset_b vdda vdda sg13_lv_pmos w=1u l=0.3u ng=1  $ latch pmos
-XM6 reset_b set_b vdda vdda sg13_lv_pmos w=1u l=0.3u ng=1  $ latch pmos, matched to XM5
+XM3 set_b reset_b dp vss sg13_lv_nmos w=0.5u l=0.3u ng=2  $ latch nmos, offset divided by the pair gain
+XM4 reset_b set_b dn vss sg13_lv_nmos w=0.5u l=0.3u ng=2  $ latch nmos, matched to XM3
+XM5 set_b reset_b vdda vdda sg13_lv_pmos w=1u l=0.3u ng=2  $ latch pmos
+XM6 reset_b set_b vdda vdda sg13_lv_pmos w=1u l=0.3u ng=2  $ latch pmos, matched to XM5
 
 * PRECHARGE
 XM7 set_b cmp_clk vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1  $ output precharge, long against leakage
@@ -40,16 +40,5 @@ XM27 bit_b reset_o vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1  $ logic
 XM28 bit_b bit vdda vdda sg13_lv_pmos w=0.3u l=0.3u ng=1  $ logic
 XM29 bit_b reset_o reset1 vss sg13_lv_nmos w=0.5u l=0.3u ng=1  $ logic, widened as the set side
 XM30 reset1 bit vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1  $ logic
-
-* WIRE LOAD ESTIMATES
-cw_dp dp vss 1f
-cw_dn dn vss 1f
-cw_set_b set_b vss 1f
-cw_reset_b reset_b vss 1f
-cw_set_i set_i vss 2f
-cw_reset_i reset_i vss 2f
-cw_set_o set_o vss 2f
-cw_reset_o reset_o vss 2f
-cw_preset_b preset_b vss 2f
 
 .ends comparator

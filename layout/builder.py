@@ -56,15 +56,17 @@ def microns(value):
 
 
 class Builder:
-    def __init__(self, name, order, guarded, x_row):
+    def __init__(self, name, order, guarded, x_row, balanced=()):
         self.order = order
         self.guarded = guarded
+        self.balanced = balanced
         self.x_row = x_row
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.channels = []  # per channel: net to (track y, terminal x)
+        self.stubs = []  # per channel: net to its length of Metal2 stubs
 
     def box(self, layer, left, bottom, right, top):
         self.top.shapes(self.index[layer]).insert(db.DBox(left, bottom, right, top))
@@ -187,12 +189,36 @@ class Builder:
             first = net not in [name for name, _, _ in tracks]
             xs = [x for name, x, _ in terminals if name == net and first]
             tracks.append((net, y, xs + reach if net == guard else xs))
+        stubs = {}
         for net, x, y in terminals:
             y_track = next(track for name, track, xs in tracks if name == net and x in xs)
             self.box("Metal2", x - TRACK_WIDTH / 2, min(y, y_track) - 0.15,
                      x + TRACK_WIDTH / 2, max(y, y_track) + 0.15)
             self.via(x, y_track, "Metal2", "Metal3")
+            stubs[net] = stubs.get(net, 0.0) + abs(y - y_track)
+        self.stubs.append(stubs)
         return tracks
+
+    # Both halves of a balanced pair get the same length of wire in a channel, track and stubs
+    # together. The lighter track runs on past its last terminal, and the guard tracks follow it.
+    def balance(self, channel, stubs, spine_x):
+        tracks = {net: xs for net, _, xs in channel}
+        extended = False
+        for pair in self.balanced:
+            if not all(net in tracks for net in pair):
+                continue
+            lefts = [min(tracks[net] + [spine_x[net]] if net in spine_x else tracks[net]) for net in pair]
+            lengths = [max(tracks[net]) - left + stubs.get(net, 0.0) for net, left in zip(pair, lefts)]
+            lefts = [left - stubs.get(net, 0.0) for net, left in zip(pair, lefts)]
+            for net, left in zip(pair, lefts):
+                if max(tracks[net]) < left + max(lengths):
+                    tracks[net].append(left + max(lengths))
+                    extended = True
+        if extended and set(self.guarded) & set(tracks):
+            reach = max(max(xs) for net, _, xs in channel if net in self.guarded)
+            for net, _, xs in channel:
+                if net in BULK.values() and xs and max(xs) < reach:
+                    xs.append(reach)
 
     # SPINES
     def spines(self, ports):
@@ -202,6 +228,8 @@ class Builder:
                 counts[net] = counts.get(net, 0) + 1
         shared = [net for net in self.order if counts.get(net, 0) > 1 or net in ports]
         spine_x = {net: X_SPINES + SPINE_PITCH * number for number, net in enumerate(shared)}
+        for channel, stubs in zip(self.channels, self.stubs):
+            self.balance(channel, stubs, spine_x)
         for channel in self.channels:
             for net, y, xs in channel:
                 xs = xs + [spine_x[net]] if net in spine_x else xs
@@ -210,8 +238,16 @@ class Builder:
                     self.via(spine_x[net], y, "Metal2", "Metal3")
         # supply spines span the guarded spines to shield them along their whole length
         guarded = [y for channel in self.channels for name, y, _ in channel if name in self.guarded]
+        spans = {net: [y for channel in self.channels for name, y, _ in channel if name == net] for net in spine_x}
+
+        # balanced spines of equal height
+        for pair in self.balanced:
+            if all(net in spans for net in pair):
+                height = max(max(spans[net]) - min(spans[net]) for net in pair)
+                for net in pair:
+                    spans[net].append(min(min(spans[net]), max(spans[net]) - height))
         for net, x in spine_x.items():
-            ys = [y for channel in self.channels for name, y, _ in channel if name == net]
+            ys = spans[net]
             ys += guarded if net in BULK.values() else []
             top = max(ys) + (1.0 if net in ports else 0.15)
             self.box("Metal2", x - TRACK_WIDTH / 2, min(ys) - 0.15, x + TRACK_WIDTH / 2, top)
@@ -246,11 +282,11 @@ def units(devices, groups, kind):
     return placed
 
 
-def draw(schematic, name, rows, quiet, paths, guarded, output):
+def draw(schematic, name, rows, quiet, paths, guarded, output, balanced=()):
     ports, devices = read_schematic(schematic)
     nets = {net for device in devices.values() for net in device["nets"]}
     quiet = quiet + sorted(nets - set(quiet + paths))
-    builder = Builder(name, quiet + paths, guarded, X_SPINES + SPINE_PITCH * len(nets) + 2.0)
+    builder = Builder(name, quiet + paths, guarded, X_SPINES + SPINE_PITCH * len(nets) + 2.0, balanced)
     y = 0.0
     for kind, groups in reversed(rows):
         if kind == "cap":
