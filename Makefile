@@ -89,6 +89,12 @@ logic_bench:
 	    || { cat $(LOGIC_BENCH_LOG) >&2; exit 1; }
 	cat $(LOGIC_BENCH_LOG)
 
+# The kit's KLayout LVS on every drawn cell, after make layout. Inside signoff it works in the
+# run's folder.
+.PHONY: klayout_lvs
+klayout_lvs:
+	$(PYTHON_EXE) scripts/klayout_lvs.py
+
 # the logic through the kit's stock OpenROAD flow, in a run folder of its own
 .PHONY: flow
 flow:
@@ -114,8 +120,9 @@ plots: $(VENV)/bin/pytest
 	$(VENV)/bin/python scripts/plots.py --signoff $(PLOTS_SIGNOFF) --signoff-run "$(PLOTS_RUN)" \
 	    --model-check $(MODEL_CHECK_OUT) --model-check-run "$(MODEL_CHECK_RUN)" --out doc
 
+# the LVS tests read the kit's databases through the machine's klayout module
 $(VENV)/bin/pytest:
-	python3 -m venv $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet pytest
 
 unit: $(VENV)/bin/pytest
