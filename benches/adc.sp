@@ -79,7 +79,7 @@ aout [drst_req dvalid dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 .include benches/converter_steps.inc
 
 .control
-save v(xdut.chop) i(vsupply) v(xdut.cmp_clk) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
+save v(xdut.chop) i(vsupply) i(vrefp) i(vrefn) v(xdut.cmp_clk) v(valid) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
 + v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 * The step cap of 1 us holds between the switching windows. With the logic in
 * the run ngspice tightens trtol to 1 for every device; the usual 7 is restored.
@@ -130,6 +130,14 @@ meas tran vref avg vref_pins from=1700u to=14475u
 meas tran supply_avg avg i(vsupply) from=1700u to=8100u
 let supply_current_ua = -1e6 * supply_avg
 
+* REFERENCE CURRENTS OVER FRAME 1
+* The DAC select overlaps its two sides for a gate delay at each bit change, so part of this is
+* charge passed from refp to refn.
+meas tran refp_avg avg i(vrefp) from=1700u to=8100u
+meas tran refn_avg avg i(vrefn) from=1700u to=8100u
+let refp_current_na = -1e9 * refp_avg
+let refn_current_na = -1e9 * refn_avg
+
 * INTEGRATOR SWING AND COMMON MODE
 let x1 = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.x2p) - v(xdut.x2n)
@@ -176,6 +184,8 @@ wrdata waves.txt cmp_clk valid_out chop x1 x2
 echo "code_plus = $&code_plus"
 echo "code_minus = $&code_minus"
 echo "supply_current_ua = $&supply_current_ua"
+echo "refp_current_na = $&refp_current_na"
+echo "refn_current_na = $&refn_current_na"
 echo "x1_swing_v = $&x1_swing_v"
 echo "x2_swing_v = $&x2_swing_v"
 echo "cm1_start_mv = $&cm1_start_mv"
