@@ -152,8 +152,16 @@ $(VENV)/bin/pytest:
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
+# The configurations run side by side, since the converter's transient sets the run time, and
+# their logs are printed in turn once all have ended.
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: logic model layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(SIGNOFF_LOGS); pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > $(SIGNOFF_LOGS)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: unit signoff
 

@@ -15,8 +15,13 @@ simulation.
 Each conversion frame starts with both integrators reset and the first
 decision forced to +1, so every code is independent of the one before. The
 chop sequence + - - + starts in cycle 0 of each frame, which the decimator's
-triangular weights cancel, so the first OTA's offset and flicker noise do not
-reach the code.
+triangular weights cancel, so the first OTA's offset and flicker noise reach
+the code only as the first integrator's residual offset. Over the mismatch
+run (10 fixed-seed samples a corner) that residual lies within -117.5 to
++90.8 uV before calibration at the four corners, and within -95.2 to
++103.7 uV at ff_hot and 0 C (signoff sim of revision b64608d's bench with the
+reference live and bit alternating, work tree), inside the specification's
++-300 uV, and the host's calibration removes it with the rest of the offset.
 
 Pins
 ----
@@ -94,9 +99,42 @@ Operating conditions
 
 The benches drive the references and the input through 1 kohm with real
 edges, and decouple each reference with 20 pF. The input common-mode range
-comes from the crossing runs of the first integrator at ss_cold with the
-sensor's common mode at 0.5 and 0.7 V (Corner crossings, section "Input
-common-mode range").
+rests on one bench only, the first integrator's settling run at ss_cold with
+the sensor's common mode at 0.5, 0.6 and 0.7 V (Corner crossings, section
+"Input common-mode range"), where the first OTA's tail keeps at least 275 mV
+of Vds. No converter run has been made away from 0.6 V.
+
+Reference inputs
+----------------
+
+The DAC select of the first integrator connects refp and refn to the same
+node for a gate delay at each change of bit, so each reference carries a
+little charge straight to the other besides the DAC's own. The converter
+bench gives the mean currents over a frame at +0.4 V in (signoff sim of
+revision b64608d, work tree, schematic with the first OTA, second OTA and
+comparator extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - refp (nA)
+     - refn (nA)
+   * - tt
+     - 1.52
+     - -1.50
+   * - ss_cold
+     - 1.64
+     - -1.63
+   * - ff_hot
+     - 1.42
+     - -1.40
+
+The host's references must supply these mean currents, and their
+decoupling must hold the charge of each bit change, which the design review
+estimates at 50 to 100 fC: with 20 pF, as in the benches, that moves the
+reference by at most 5 mV. The charge of a single change has not been
+measured.
 
 Transfer function and timing
 ----------------------------
@@ -437,3 +475,38 @@ draws.
 .. figure:: ota1_layout.png
 
    The drawn first OTA with its CMFB capacitors.
+
+.. figure:: ota2_layout.png
+
+   The drawn second OTA.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator.
+
+Drawn cells
+-----------
+
+Each drawn cell is written by its script under layout/ from the kit's
+PCells, is clean in the kit's KLayout DRC deck, matches its schematic in the
+sign-off LVS and in the kit's KLayout LVS deck, and is simulated from its
+extraction (capacitance only) in every bench that holds it. Areas and rows
+from ``signoff run`` of each cell's own configuration (signoff/ota1.toml,
+signoff/ota2.toml, signoff/comparator.toml) in the work tree, each ending
+SIGNOFF PASS, on the cells as now drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Own row
+   * - ota1
+     - 9894
+     - DC gain >= 70 dB at rest: 71.96 dB at ff_hot, the worst corner
+   * - ota2
+     - 6752
+     - phase margin >= 55 deg: 79.55 deg at tt, the worst corner
+   * - comparator
+     - 2132
+     - decision for 1 mV within 2 us: 26.6 ns at ss_hot, the worst corner

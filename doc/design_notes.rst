@@ -121,8 +121,10 @@ Clock generator
   charge of the opened latch cannot flip them.
 - The counter is cleared by preset rather than by int_rst. int_rst ends with
   phi1e while the slaves stay open until phi1 falls, so a clear by int_rst lets
-  the count move inside the reset phase and gives + + - -. The planted fault
-  chop_clear_on_int_rst keeps this case.
+  the count move inside the reset phase and gives + + - -. Since the counter
+  steps in the gap after phi2 (section "Chop timing"), the masters are cleared
+  by rst_lb as well, and the planted fault chop_clear_inverted takes the
+  masters' clear from preset instead, which stops the count.
 - Timestep too small at the clk edge at ss_cold, and later at ss_hot with the
   bench clock behind 4.7 kohm. A 20 fF input wire estimate on clk and a 1 kohm
   bench source, as in the converter bench, cleared both.
@@ -462,3 +464,139 @@ Model comparison runs
   cause is not isolated (the gain_error_target row of the pending list).
   The conversions took
   13.4 to 14.8 CPU-minutes of transient each, 211 in all.
+
+Chop timing
+-----------
+
+- The chop state stepped as phi1 started, on the edge that connects Cs2 to x1.
+  A short copy of the converter bench at ff_hot (make chop_probe, the first
+  20 cycles of frame 1 at +0.4 V, first OTA extracted before its cascode
+  change) showed the chop edge 1 to 5 ns after phi1's 50% point, with OTA1's
+  gate difference at the edge up to 38.6 mV (four of ten edges at 34 to
+  39 mV, the others -0.05 and -1.8 to -2.0 mV) and peaking at 42 to 87 mV
+  within 2 us. 137 fF of gate times 38 mV is about 5 fC moved onto Ci1 at
+  such an edge.
+- The counter's slaves now open only while phi2 is low, so the state steps in
+  the gap after phi2, where OTA1's input has settled. The same probe on the
+  new clock generator puts the edges 66 to 71 ns before phi1 rises, with the
+  gate difference at the edge -0.05 mV on one direction and 5.3 mV on the
+  other, the same at x1 from 0.16 to 0.29 V, so it is the chopper's own
+  transition and not a share of x1. The kick peaks (43 to 89 mV) now come
+  after the swap.
+- First cut: slaves on NOR(sel2, phi2). sel2 ramps for about 300 ns, and the
+  NOR had not fallen when phi2 rose, so master and slave were open together
+  and the ring stepped twice a cycle (+ - + - at tt, 162 nA at ff_hot). The
+  slaves now shut on late2_b, which falls early on the sel2 ramp.
+- Second cut: masters on phi2. At ff_hot clock2_b rose with phi2 still at
+  0.65 V, so the masters' NMOS were still on when the slaves opened, and the
+  ring stepped twice once in four cycles (chop_start 1 at ff_hot). The
+  masters now open on phi2e, which falls at least 20 ns ahead of phi2, and
+  the slaves open on clock2_b after phi2 falls. chop_start is 0 at all four
+  corners, the clock generator draws 49.4 nA at tt (48.4 nA before), and the
+  phase gap is unchanged.
+
+- The converter bench at the four corners on the new clock generator, with
+  the first OTA, second OTA and comparator extracted (signoff sim of
+  revision b64608d in the work tree): gain error +0.012% at tt, -0.025% at
+  ss_cold and -0.025% at ff_hot (codes 3413 and 682, 3413 and 683, 3412 and
+  682), against -0.171%, -0.025% and -0.245% in CI of dfe9d8d. The leak was
+  the transistors' gain error beyond the model's. The ss_hot run stopped on a
+  NaN Newton solve at 13575.3 us, in cycle 110 of the second frame, so its
+  gain error is not measured; with any netlist change the stop moves, and no
+  second attempt fitted in this revision.
+- The same runs took 81 to 84 CPU-minutes a corner with eight runs sharing
+  the machine. The first 44 cycles of the bench took 650 CPU-s on the
+  revision before the drawn leaves and 850 to 940 CPU-s on this one, on the
+  same machine; with the second OTA and the comparator from their
+  schematics it was 851 CPU-s, and with the old clock generator 910 CPU-s.
+  Both revisions are about twice the CPU a cycle that CI of dfe9d8d measured
+  on an earlier machine.
+
+First OTA gain and common mode
+------------------------------
+
+- ota1_ac and the model's OTA1 sweep held the outputs 2 to 5 mV above vcm,
+  while the converter's CMFB leaves x1 6.5 to 27 mV above it. Held at the
+  converter's common mode (plus the bench's own 2 to 6 mV), the gain over
+  +-0.18 V per side at ss_hot falls 0.2 dB a mV: 63.2 dB at 7 mV, 61.1 dB at
+  17 mV and 58.6 dB at 27 mV, on the extracted OTA1 before its cascode
+  change. Both benches now hold the common mode at or above the converter's
+  at each corner.
+- The configuration of the first OTA alone held its 70 dB DC gain row by
+  0.01 dB at ff_hot. The cascodes of both types went from l = 2 um to 3 um
+  at the same W/L. With the replica of the NMOS cascode lengthened too, the
+  sinks lost Vds at ff_hot and the gain fell to 66.3 dB, so the replica stays
+  at l = 1 um. On the extracted OTA at the converter's common mode: DC gain
+  71.96 dB at ff_hot (75.93, 73.48 and 76.54 dB at tt, ss_hot and ss_cold),
+  gain over the swing 61.92 dB at ss_hot, phase margin 76.8 to 80.5 deg.
+
+Residual offset bench
+---------------------
+
+- The residual-offset bench now runs with the reference live (0.9 V and
+  0.3 V behind 1 kohm and 20 pF) and bit alternating from 1 in cycle 0,
+  changing 300 ns into each phi1, so the DAC moves x1 by a sixth of VREF each
+  cycle (x1 spans about 0.43 V peak to peak with the kicks). Its phases are
+  still bench sources, with the chop edge in the gap after phi2 as the clock
+  generator now places it. Without mismatch it gives -16.7 uV at tt and
+  -41.7 uV at ff_hot.
+- The same bench driven by the clock generator itself
+  (benches/int1_offset_clockgen.sp) gives -83.3 uV at tt without mismatch and
+  takes 175 CPU-s a run, against 38 CPU-s for the bench-source version. Its
+  mismatch run (10 samples at four corners, 50 runs with the crossing row)
+  would add about 146 CPU-minutes, which with the converter bench puts CI
+  over 200 CPU-minutes, so it runs in make offset_clockgen, outside CI.
+
+Second OTA layout
+-----------------
+
+- The first cut passed DRC and LVS but put every bias device in one row, which
+  stretched the cell to 149 by 81 um (11,972 um2). A tail row, a diode row and
+  the long cascode diode in the switch row brought it to 78 by 87 um
+  (6,752 um2).
+- The folding sources have three units a side, which cannot share a centroid
+  in one row. They are drawn DABBAABD, with the halves' centroids a third of
+  a unit apart.
+- Extracted, the second OTA loses about 6 deg of phase margin against the
+  schematic with its estimated loads: the worst moved from 85.3 deg (ff_hot)
+  to 79.6 deg (tt), because the outputs carry 42 to 51 fF of wiring against
+  the 7 fF estimate. Left over: outn to swn 14.0 fF against outp to swp
+  9.2 fF, foldn 36 fF against foldp 30 fF.
+
+Comparator layout
+-----------------
+
+- The first cut used a plain mirrored net order with every spine on the left,
+  so the set and reset halves got tracks and stubs of different length, and
+  cmp_clk ran beside set_b only (4.3 fF against 0.4 fF on reset_b). The
+  extraction then had +3.4 mV of systematic offset at tt, and the +1 mV
+  decision never switched. The core nets now sit between supply spines, the
+  inputs and core nets are guarded by the row bulk, and the builder extends
+  the lighter track of each balanced pair so that both halves have equal
+  wire in every channel.
+- A bench-only ramp probe on the extraction still finds -0.37 to -0.62 mV of
+  systematic offset at tt and ss_cold (+0.05 mV on the schematic), most
+  likely from dp to set_b 11.3 fF against dn to reset_b 10.6 fF. The decision
+  time row holds with margin (17 to 27 ns for 1 mV against 2 us), and the
+  loop takes the comparator's offset after both integrators.
+- The drawn comparator decides about four times slower than the schematic,
+  because its core nodes carry 31 to 45 fF of wiring against the 1 fF
+  estimates.
+
+The kit's KLayout LVS
+---------------------
+
+- The deck reads only M, C and R lines and stops on inline comments, so the
+  reference netlist is written from the schematic without them, with one
+  shorted dummy a D unit of the drawing plan and one ptap1 or ntap1 a MOS row
+  (R lines, tie then well), each PMOS bulk on the NWell net of its row.
+- On the drawn first OTA the deck reported 12 mismatches, all on the input
+  and upper folding choppers: it compares nets only through device
+  terminals, and the two halves of a chopper are symmetric, so it paired gp
+  with gn (and f1 with f2) the wrong way round. With those names swapped the
+  layout's devices equal the reference exactly. The bench runs the deck on a
+  copy of the GDS with text labels on each inner net's first track, taken
+  from the drawing plan; the drawn GDS itself is not changed. With the
+  labels, the planted fault dummy_gates_floating gives 29 mismatches and a
+  swapped chop phase on two input switches gives 22.
+

@@ -207,3 +207,79 @@ run that covers it.
        the input common-mode range that the datasheet will give.
      - crossing run int1_step_cm at vin_cm = 0.5, 0.6 and 0.7 V (Corner
        crossings, Input common-mode range)
+
+The landed design, with the whole specification built, was read again as a
+designer would: netlists, benches, model, layout script and documents, with
+the converter at two inputs that no bench uses. Its findings G1 to G8 stand
+below, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The chop state stepped as phi1 started, on the edge that connects Cs2
+       to x1, so the input chopper swapped the pair's gates while the kick
+       held them apart, and moved that charge onto Ci1.
+     - serious
+     - The counter's masters open on phi2e and its slaves while phi2 is
+       low, so the state steps in the gap after phi2, 66 to 71 ns before
+       phi1 rises at ff_hot (design notes, section "Chop timing").
+     - make chop_probe at ff_hot before and after (design notes); rows
+       chop_start and chop_sequence at every corner; gain_error at every
+       corner in CI
+   * - G2
+     - The model has no chop leak, and the binding INL row is model-only.
+     - serious
+     - Covered once G1 removed the leak: the model and the transistors are
+       compared on the +-0.45 V span at tt.
+     - make model_check at tt after G1 (design notes, section "Model
+       comparison runs")
+   * - G3
+     - The residual-offset bench ran on ideal phases with the reference idle,
+       so it never saw the product's chop edge or a moving x1.
+     - moderate
+     - The CI bench now runs with the reference live, bit alternating and the
+       chop edge in the gap after phi2. The same bench on the clock generator
+       itself takes five times the CPU and runs outside CI.
+     - row int1_residual_offset (10 samples at every corner); make
+       offset_clockgen, outside CI, listed in the pending list
+   * - G4
+     - ota1_ac and the model's OTA1 sweep held the output common mode 2 to
+       5 mV above vcm, below the converter's 6.5 to 27 mV.
+     - moderate
+     - Both benches hold it at or above the converter's at each corner.
+     - rows ota1_dc_gain and ota1_gain_swing at every corner; model_inl
+   * - G5
+     - bit and bit_b overlap for a gate delay at every change, so the DAC
+       select passes charge from refp to refn.
+     - minor
+     - The charge is kept and stated: the converter bench prints the mean
+       refp and refn currents over a frame, and the datasheet gives what the
+       reference must supply.
+     - adc bench figures refp_current_na and refn_current_na
+   * - G6
+     - The first OTA's own 70 dB row passed by 0.01 dB at ff_hot.
+     - minor
+     - Cascodes of both types at l = 3 um: 71.96 dB at ff_hot on the
+       extracted OTA.
+     - row ota1_dc_gain of the first OTA's own configuration
+   * - G7
+     - The datasheet said the first OTA's offset does not reach the code, and
+       gave no basis for the input common-mode range.
+     - minor
+     - The datasheet states the residual offset over the mismatch run and the
+       crossing runs that the range rests on.
+     - datasheet text
+   * - G8
+     - The kit's KLayout LVS deck was unmatched on the drawn OTA.
+     - moderate
+     - A reference netlist written as the deck reads it, and net labels on a
+       copy of the GDS for the symmetric choppers.
+     - rows ota1_klayout_lvs, ota2_klayout_lvs and comparator_klayout_lvs at
+       zero

@@ -39,9 +39,12 @@ what the image lacks. Other targets:
 
 | Target | What it does |
 | --- | --- |
-| `make layout` | draws the first OTA from the kit's PCells into `build/layout/ota1.gds` |
-| `make signoff` | `signoff run` on `signoff/iadc.toml` (the converter) and `signoff/ota1.toml` (the first OTA alone, drawn) |
+| `make layout` | draws the first OTA, the second OTA and the comparator from the kit's PCells into `build/layout/` |
+| `make signoff` | `signoff run` on `signoff/iadc.toml` (the converter) and on `signoff/ota1.toml`, `signoff/ota2.toml` and `signoff/comparator.toml` (each drawn cell alone) |
+| `make klayout_lvs` | the kit's KLayout LVS deck on every drawn cell, one mismatch count a cell |
 | `make bench BENCH=int1_step CORNER=ss_hot` | one bench at one corner |
+| `make chop_probe` | a short copy of the converter bench at ff_hot that prints the first OTA's gate difference at each chop edge (outside CI) |
+| `make offset_clockgen` | the residual-offset bench on the clock generator itself, 10 samples at each corner (outside CI, about 150 CPU-minutes) |
 | `make offsets` | two converter runs at tt with the comparator's input offset at +5 mV and -5 mV (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, and the review runs (outside CI) |
 | `make model` | builds the real-number model of the modulator with the logic into `build/model/run_model.vvp` |
@@ -57,6 +60,28 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Results
+
+The table below is still that of the CI run of revision dfe9d8d. The design
+has changed since then, and no clean-clone CI run of the changed design has
+finished yet. The changes are: the chop state steps in the gap after phi2
+(design notes, section "Chop timing"); the first OTA's cascodes are longer;
+the first OTA's benches hold the converter's output common mode; the
+residual-offset bench runs with the reference live and bit alternating; and
+the second OTA and the comparator are drawn, and every bench that holds them
+simulates their extraction. From `signoff sim` runs of revision b64608d in
+the work tree on 2026-12-24 (schematic, with the first OTA, second OTA and
+comparator extracted), the converter gave codes 3413 and 682 at tt, 3413 and
+683 at ss_cold and 3412 and 682 at ff_hot for +0.4 V and -0.4 V in, gain
+errors of +0.012%, -0.025% and -0.025% (-0.171%, -0.025% and -0.245% in the
+table), and 0.521 uA of vdda current at tt. At ss_hot that run stopped on a
+NaN Newton solve at 13575.3 us, so the converter rows that it feeds are on
+the pending list with that stop. The same runs took 81 to 84 CPU-minutes a
+corner on this machine, so the whole CI run is now over its 200 CPU-minutes
+(pending row conversion_cpu). The first OTA alone gives 71.96 dB of DC gain
+at ff_hot (its own row asks for 70 dB), the second OTA 79.55 deg of phase
+margin at its worst corner, and the comparator decides on 1 mV within
+26.6 ns, each from `signoff run` of its own configuration, which ended
+SIGNOFF PASS. The kit's KLayout LVS deck matches all three drawn cells.
 
 The figures come from the clean-clone CI run of revision dfe9d8d
 (`bash .ci/run` with an empty HOME, on 2026-12-24), whose `signoff run
@@ -158,7 +183,7 @@ with their reasons, in `signoff/pending`, which CI prints.
 | `model/` | Real-number SystemVerilog model of the modulator, its driver, the self-checking logic bench, and the configuration of make model_check |
 | `flow/` | The logic's run through the kit's stock OpenROAD flow: configuration, constraints, timing at the slow and fast corners |
 | `benches/` | ngspice decks, one a bench |
-| `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), the model's parameters from block benches, its INL and its comparison with the transistors, the flow's figures, the generators of the results table and of the plots |
+| `scripts/` | Measurements that run after a bench (loop margin, settling, clock timing, converter codes and frames), the kit's KLayout LVS on the drawn cells, the model's parameters from block benches, its INL and its comparison with the transistors, the flow's figures, the generators of the results table and of the plots |
 | `layout/` | The row builder on the kit's PCells, one script a drawn cell, and the one that plots a cell |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The configuration of the corner crossings, outside CI |
