@@ -4,7 +4,8 @@
 * The supplies are up at 20 us and clk rises at 25 us + k * 50 us. rst_n
 * rises at 100 us and the hold ends after 32 edges, so frame 1 takes its
 * first decision at 1725 us and ends at 8075 us, and frame 2 ends at 14475 us.
-* The run goes on through the reset phi1 that follows frame 2.
+* The run goes on through the reset phi1 that follows frame 2, and ends on the clock edge
+* after its last measurement. One run that went on past that edge stopped 100 ns after it.
 .param t_ramp=20u t_rst=100u t_switch=8085u
 .param vin_plus=0.4 vin_minus=-0.4
 
@@ -84,7 +85,7 @@ save v(xdut.chop) i(vsupply) i(vrefp) i(vrefn) v(xdut.cmp_clk) v(valid) v(c0) v(
 * The step cap of 1 us holds between the switching windows. With the logic in
 * the run ngspice tightens trtol to 1 for every device; the usual 7 is restored.
 set xtrtol=7
-tran 1u 14550u 0 1u
+tran 1u 14525u 0 1u
 rusage traniter tranpoints trantime
 
 * CODES
@@ -169,9 +170,9 @@ let x1_last_peak_mv = 500 * (abs(x1_last_low) + abs(x1_last_high) + abs(abs(x1_l
 let x1_reset_uv = 1e6 * x1_reset
 let cm1_reset_mv = 1e3 * cm1_reset
 
-* SOLVER EFFORT OVER THE 291 CYCLES OF THE RUN
+* SOLVER EFFORT OVER THE 290.5 CYCLES OF THE RUN
 let time_points = length(time)
-let points_per_cycle = time_points / 291
+let points_per_cycle = time_points / 290.5
 
 * WAVES FOR THE FRAME CHECK AND THE DATASHEET
 let cmp_clk = v(xdut.cmp_clk)

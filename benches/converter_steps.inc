@@ -10,12 +10,14 @@ vstep_late step_late 0 pulse(0 1 62n 64n 256n 128n 25u)
 rstep_late step_late 0 1g
 
 * Breakpoints alone left steps of 12 to 24 ns while the late phase rose at the slow corners. A
-* smooth waveform on a bench-only capacitor bounds the step to 2 to 3 ns through the supply
-* ramp and from 30 ns to 330 ns after every clock edge. It acts through the truncation error of
+* smooth waveform on a bench-only capacitor bounds the step to 2 to 4 ns through the supply
+* ramp and from 30 ns to 450 ns after every clock edge. It acts through the truncation error of
 * its capacitor, so the integration order is kept. A 7 ns bound still let one solve diverge at
-* ss_cold.
+* ss_cold. At ss_hot the late phases rise up to 280 ns after the clock edge (clock generator
+* bench) and the integrators slew for about 150 ns after that; a window that ended at 330 ns
+* let a solve diverge there on the drawn leaves.
 .func since_edge() {time - 25u - 25u * floor((time - 25u) / 25u)}
-.func pace_window() {1 / (1 + exp((time - 22u) / 0.2u)) + exp(-pow((since_edge() - 180n) / 150n, 4))}
+.func pace_window() {1 / (1 + exp((time - 22u) / 0.2u)) + exp(-pow((since_edge() - 240n) / 210n, 4))}
 bpace pace 0 v = sin(6.2831853 * time / 50n) * pace_window()
 cpace pace 0 10f
 rpace pace 0 1g

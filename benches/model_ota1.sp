@@ -61,13 +61,7 @@ cshortn outn 0 1e-24
 * Operating point aids of the loop-gain bench: the sink gates held at the settled refresh
 * balance, a nodeset at vcm and a DC level for the plates between open switches. Every operating
 * point needs gmin stepping, so noopiter skips the plain Newton attempt that fails first.
-* The outputs are held at or a few mV above the common mode that the converter's CMFB leaves
-* on x1 at each corner (15, 9, 6.5 and 27 mV at tt, ss_hot, ss_cold and ff_hot in the converter
-* bench), since the PMOS cascodes lose headroom as it rises: 0.2 dB of gain over the swing a mV
-* at ss_hot.
-bcm cmhold 0 v = 0.5 * v(outp) + 0.5 * v(outn) + v(xota.nref) - v(vcm)
-+ - ({vdd} > 1.26 ? 27m : {vdd} > 1.17 ? 15m : temper > 35 ? 9m : 6.5m)
-lcm cmhold xota.cmfb 1e16
+.include benches/ota1_cm_hold.inc
 .nodeset v(outp)=0.6 v(outn)=0.6 v(vgp)=0.6 v(vgn)=0.6 v(gatep)=0.6 v(gaten)=0.6
 .option rshunt=1e14 noopiter
 

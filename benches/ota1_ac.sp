@@ -61,13 +61,7 @@ ishiftn 0 holdn 0
 
 * The sense capacitors leave the sink gates without a DC path in either static phase. A source
 * through an inductor sets them as the settled refresh does, v(cmfb) - v(nref) = cm - vcm.
-* The outputs are held at or a few mV above the common mode that the converter's CMFB leaves
-* on x1 at each corner (15, 9, 6.5 and 27 mV at tt, ss_hot, ss_cold and ff_hot in the converter
-* bench), since the PMOS cascodes lose headroom as it rises: 0.2 dB of gain over the swing a mV
-* at ss_hot.
-bcm cmhold 0 v = 0.5 * v(outp) + 0.5 * v(outn) + v(xota.nref) - v(vcm)
-+ - ({vdd} > 1.26 ? 27m : {vdd} > 1.17 ? 15m : temper > 35 ? 9m : 6.5m)
-lcm cmhold xota.cmfb 1e16
+.include benches/ota1_cm_hold.inc
 
 * The operating points start with the outputs and summing nodes at vcm, and 100 Tohm from every
 * node gives the capacitor plates between open switches a DC level. Without them gmin stepping
