@@ -22,6 +22,10 @@ run (10 fixed-seed samples a corner) that residual lies within -117.5 to
 +103.7 uV at ff_hot and 0 C (signoff sim of revision b64608d's bench with the
 reference live and bit alternating, work tree), inside the specification's
 +-300 uV, and the host's calibration removes it with the rest of the offset.
+With the phases of the clock generator itself in place of the bench's, the
+same mismatch run gives -353.3 to -152.9 uV at ff_hot, one sample beyond
+-300 uV, and -167.7 to +75.3 uV at the other three corners (make
+offset_clockgen of revision 657b694, outside CI). That miss is open.
 
 Pins
 ----
@@ -110,9 +114,9 @@ Reference inputs
 The DAC select of the first integrator connects refp and refn to the same
 node for a gate delay at each change of bit, so each reference carries a
 little charge straight to the other besides the DAC's own. The converter
-bench gives the mean currents over a frame at +0.4 V in (signoff sim of
-revision b64608d, work tree, schematic with the first OTA, second OTA and
-comparator extracted):
+bench gives the mean currents over a frame at +0.4 V in (clean-clone CI run
+of revision 657b694, schematic with the first OTA, second OTA and comparator
+extracted):
 
 .. list-table::
    :header-rows: 1
@@ -123,11 +127,14 @@ comparator extracted):
    * - tt
      - 1.52
      - -1.50
+   * - ss_hot
+     - 1.64
+     - -1.63
    * - ss_cold
      - 1.64
      - -1.63
    * - ff_hot
-     - 1.42
+     - 1.41
      - -1.40
 
 The host's references must supply these mean currents, and their
@@ -175,18 +182,18 @@ calibration, from the model_inl bench of the CI run named under Specification:
      - Before calibration
      - After calibration
    * - INL from the best-fit line (% FS)
-     - 0.0369
-     - 0.0369
+     - 0.0368
+     - 0.0368
    * - Gain error (%)
-     - -0.0555
-     - -0.0456
+     - -0.0551
+     - -0.0453
    * - Offset (LSB)
-     - -0.002
-     - -0.002
+     - 0.002
+     - 0.002
 
 The calibration leaves the INL as it is, because INL is taken from the
 best-fit line. The gain error left after it is the error of the two single
-calibration conversions: the model's codes at -0.4 and +0.4 V were 682 and
+calibration conversions: in the model_inl run of revision dfe9d8d, the model's codes at -0.4 and +0.4 V were 682 and
 3414, 1.3 and 1.4 codes from a least-squares line through the 64 ramp steps
 within 30 mV of each level. Calibrating on those two fitted codes in place
 of the single conversions leaves a gain error of -0.003% (worked out from
@@ -194,35 +201,36 @@ the same ramp by a one-off script run on the run's ramp.txt, not by a
 bench). Averaging several conversions at each level moves the host's
 calibration toward that figure; no bench has run such an averaged
 calibration. The same decisions through a third CoI stage give
-0.0294 % FS, so the 0.02% stretch needs more than a third stage.
+0.0296 % FS, so the 0.02% stretch needs more than a third stage.
 
 Specification
 -------------
 
 Every row of the specification, with the design's figure at each corner
 where the row is judged. All figures except model_agreement come from the
-clean-clone CI run of revision dfe9d8d on 2026-12-24 (``bash .ci/run`` with
+clean-clone CI run of revision 657b694 on 2026-12-24 (``bash .ci/run`` with
 an empty HOME, whose ``signoff run signoff/iadc.toml`` ended SIGNOFF OPEN,
-open only on model_agreement, and whose ``signoff run signoff/ota1.toml``
-ended SIGNOFF PASS). model_agreement comes from ``make model_check`` of the
-same revision on the same day, run outside CI because its fifteen
-transistor conversions take 211 CPU-minutes, more than the whole CI run
-may use; it is met there and stays listed as open in CI.
+open only on model_agreement, and whose runs of the three drawn cells'
+configurations ended SIGNOFF PASS). model_agreement comes from ``make
+model_check`` at tt on the same circuit, run outside CI because a transistor
+conversion takes about 61 CPU-minutes: 0 to 1 code at -0.45, 0 and +0.45 V.
+Its runs at -0.2 and +0.2 V stopped on the solver, and the slow corners were
+not run for this revision, so the row stays listed as open in CI.
 
 Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C) and
 ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold is judged at ff_hot
-with the temperature at 0 C. Source: "configured" marks a bench whose only
-block is the first OTA, from its extracted layout (capacitance only);
+with the temperature at 0 C. Source: "configured" marks a bench whose blocks
+are all drawn, from their extracted layouts (capacitance only);
 "schematic" marks a bench that holds at least one block from its schematic,
-with the first OTA from its extracted layout wherever it is in the bench;
-"model" marks the real-number model with its parameters from block benches
-at that corner; the logic rows come from RTL simulation in Icarus and from
-the routed logic in the kit's stock flow, and have no analog corner, so
-they stand in the tt column. Offsets over the mismatch run give the range
-of the 10 fixed-seed samples; model_agreement gives the range over the five
-inputs. inl_stretch is a stretch row, missed: the model gives 0.0369% FS
-with two CoI stages and 0.0294% with a third, against 0.02% (Calibration,
-above).
+with the first OTA, the second OTA and the comparator from their extracted
+layouts wherever they are in the bench; "model" marks the real-number model
+with its parameters from block benches at that corner; the logic rows come
+from RTL simulation in Icarus and from the routed logic in the kit's stock
+flow, and have no analog corner, so they stand in the tt column. Offsets over
+the mismatch run give the range of the 10 fixed-seed samples; model_agreement
+gives the range over the inputs. inl_stretch is a stretch row, missed: the
+model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
+0.02% (Calibration, above).
 
 .. list-table::
    :header-rows: 1
@@ -236,94 +244,94 @@ above).
      - Source
    * - supply_current (uA)
      - <= 1.5
-     - 0.515
+     - 0.521
      -
      -
      -
      - schematic
    * - conversion_typical (LSB)
      - <= 12
-     - 3.34
+     - 0.6602
      -
      -
      -
      - schematic
    * - conversion (LSB)
      - <= 12
-     - 3.34
-     - 1.341
+     - 0.6602
      - 0.3408
-     - 3.34
+     - 0.3408
+     - 1.34
      - schematic
    * - gain_error (%)
      - -0.5 to 0.5
-     - -0.1714
-     - -0.09819
+     - 0.01172
      - -0.02495
-     - -0.2446
+     - -0.02495
+     - -0.02487
      - schematic
    * - ota1_dc_gain (dB)
      - >= 60
-     - 74.85
-     - 72.61
-     - 75.43
-     - 70.01
+     - 75.93
+     - 73.48
+     - 76.54
+     - 71.96
      - configured
    * - ota1_phase_margin (deg)
      - >= 55
-     - 79.24
-     - 81.36
-     - 82.81
-     - 78.83
+     - 77.11
+     - 79.45
+     - 80.54
+     - 76.82
      - configured
    * - int1_settling (us)
      - <= 20
-     - 6.275
-     - 7.246
-     - 6.525
-     - 6.178
+     - 6.243
+     - 7.213
+     - 6.489
+     - 6.142
      - schematic
    * - int1_residual_offset (uV)
      - -300 to 300
-     - -131.5 to 41.75 (10 samples)
-     - -121.5 to 27.67 (10 samples)
-     - -104.9 to 27.95 (10 samples)
-     - -157.8 to 2.731 (10 samples)
+     - -56.67 to 63.74 (10 samples)
+     - -47.67 to 60.1 (10 samples)
+     - -36.51 to 55.37 (10 samples)
+     - -117.5 to 90.75 (10 samples)
      - schematic
    * - ota2_phase_margin (deg)
      - >= 55
-     - 85.4
-     - 85.74
-     - 85.73
-     - 85.26
-     - schematic
+     - 79.95
+     - 80
+     - 80.19
+     - 80.05
+     - configured
    * - inl (% FS)
      - <= 0.05
      -
-     - 0.03691
+     - 0.03682
      -
      -
      - model (schematic block benches)
    * - inl_stretch (stretch) (% FS)
      - <= 0.02
      -
-     - 0.03691
+     - 0.03682
      -
      -
      - model (schematic block benches)
    * - model_agreement (LSB)
      - <= 4
-     - 0 to 2 (5 inputs)
-     - 0 to 1 (5 inputs)
-     - 0 to 1 (5 inputs)
+     - 0 to 1 (3 inputs)
+     - no figure
+     - no figure
      -
      - model and schematic
    * - input_noise (stretch) (uV rms)
      - <= 40
-     - 32.54
-     - 36.08
+     - 32.55
+     - 36.07
      - 33.11
-     - 33.99
+     - 34.01
      - configured
    * - logic_bench_failures (checks)
      - <= 0
@@ -390,38 +398,38 @@ above).
      - schematic
    * - ota1_gain_swing (dB)
      - >= 60
-     - 74.53
-     - 64.09
-     - 69.75
-     - 69.24
+     - 75.59
+     - 61.92
+     - 68.3
+     - 71.21
      - configured
    * - int1_residual_offset_fast_cold (uV)
      - -300 to 300
      -
      -
      -
-     - -163.6 to 47.34 (10 samples)
+     - -95.23 to 103.7 (10 samples)
      - schematic
    * - phase_gap (ns)
      - >= 50
-     - 106.3
-     - 165.6
-     - 150.9
-     - 76.77
+     - 104.8
+     - 163.2
+     - 149.5
+     - 76.94
      - schematic
    * - phase_gap_max (ns)
      - <= 1000
-     - 108.1
-     - 167.6
-     - 152.2
-     - 77.91
+     - 109.3
+     - 169.5
+     - 153.7
+     - 78.84
      - schematic
    * - early_lead (ns)
      - >= 20
-     - 36.55
-     - 54.07
-     - 44.39
-     - 31.26
+     - 36.28
+     - 53.76
+     - 44.11
+     - 30.98
      - schematic
    * - chop_start (cycles)
      - <= 0
@@ -439,18 +447,42 @@ above).
      - schematic
    * - clockgen_current (nA)
      - <= 60
-     - 48.35
+     - 50.24
      -
      -
      -
      - schematic
+   * - ota1_klayout_lvs (mismatches)
+     - <= 0
+     - 0
+     -
+     -
+     -
+     - configured
+   * - ota2_klayout_lvs (mismatches)
+     - <= 0
+     - 0
+     -
+     -
+     -
+     - configured
+   * - comparator_klayout_lvs (mismatches)
+     - <= 0
+     - 0
+     -
+     -
+     -
+     - configured
 
 Plots
 -----
 
 The plots are written by ``make plots`` (scripts/plots.py) from the run
-folders of the CI run and of make model_check named under Specification;
-each plot names its run and its source under its axes. The drawn first OTA
+folders of a CI run and of make model_check; each plot names its run and its
+source under its axes. model_inl.png, ota1_loop.png and adc_frame.png come
+from the CI run named under Specification. model_check.png is still that of
+make model_check of revision dfe9d8d, before the chop timing change, since
+the run of this revision covers tt at three inputs only. The drawn first OTA
 is plotted by layout/plot.py from the layout that layout/ota1.py
 draws.
 

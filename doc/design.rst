@@ -123,19 +123,20 @@ Conversion time
 ---------------
 
 The converter bench runs the supply ramp, the 32-cycle hold, two conversions
-and the reset after them, 291 cycles in all, with the logic co-simulated. The
-kit's MOS model runs through OSDI without voltage limiting, and ngspice
+and the reset after them, 290.5 cycles in all, with the logic co-simulated.
+The kit's MOS model runs through OSDI without voltage limiting, and ngspice
 retries a rejected step from the failed iterate, so a Newton solve that
 diverges at a switching event either stops the run or leaves latches in their
 other state. The bench therefore bounds the step around every clock edge:
 breakpoints at 2 to 510 ns after each edge, doubling, and a smooth bench-only
-waveform whose truncation error holds the step near 4 ns from 30 to 330 ns
+waveform whose truncation error holds the step near 4 ns from 30 to 450 ns
 after each edge and through the supply ramp. Between the windows the step cap
 is 1 us. The figures below are from the clean-clone CI run of revision
-e00ef19, four converter runs side by side on 8 cores, one ngspice thread
-each (gear at second order, reltol = 1e-4). CPU is ngspice's own count for
-the transient, and time points and iterations are its own counts, over the
-291 cycles.
+657b694, four converter runs side by side on 8 cores, one ngspice thread
+each (gear at second order, reltol = 1e-4), with the first OTA, the second
+OTA and the comparator extracted. CPU is ngspice's own count for the
+transient, and time points and iterations are its own counts, over the
+290.5 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -147,46 +148,43 @@ the transient, and time points and iterations are its own counts, over the
      - Newton iterations a cycle
      - Codes at +-0.4 V
    * - tt
-     - 30.6 CPU-minutes
-     - 1017
-     - 3407
-     - 3410, 684
+     - 85.9 CPU-minutes
+     - 1211
+     - 3880
+     - 3413, 682
    * - ss_hot
-     - 29.7 CPU-minutes
-     - 973
-     - 3283
-     - 3412, 684
+     - 85.9 CPU-minutes
+     - 1169
+     - 3817
+     - 3413, 683
    * - ss_cold
-     - 29.8 CPU-minutes
-     - 983
-     - 3289
+     - 83.7 CPU-minutes
+     - 1178
+     - 3768
      - 3413, 683
    * - ff_hot
-     - 30.6 CPU-minutes
-     - 1011
-     - 3367
-     - 3410, 686
+     - 84.9 CPU-minutes
+     - 1211
+     - 3851
+     - 3412, 682
 
-That is 6.3 CPU-s a cycle at tt, about 13.5 CPU-minutes for one 128-cycle
-conversion, against a budget of 3 CPU-s a cycle. With the step bounded near
-7 ns instead of 4 ns (attempt 6 of the design notes, runs outside CI) a
-run took 855 time
-points and 3007 iterations a cycle at tt, and in frame 1 517 of the 617 points
-a cycle that the bench saves fell in the first 330 ns after the two clock
-edges, where the phase drivers, the chop counter, the comparator and the
-integrator switches change one after another and the step is held short on
-purpose. That bound let one run at ss_cold diverge in CI. Most of the CPU
-time is the evaluation of the kit's MOS model, about 2 ms a Newton iteration
-for some 300 devices, so only fewer events a cycle or fewer devices would cut
-it further. The miss stands on the pending list. The whole CI run took
-139.0 CPU-minutes of user time and 32 minutes on 8 cores.
+That is 17.8 CPU-s a cycle at tt, about 38 CPU-minutes for one 128-cycle
+conversion, against a budget of 3 CPU-s a cycle. The same bench took 6.3
+CPU-s a cycle in CI of e00ef19 on an earlier machine; on this machine the
+revision before the drawn leaves already took about twice that a cycle, the
+drawn leaves add 30 to 45%, and the window to 450 ns about 12% more time
+points. Most of the CPU time is the evaluation of the kit's MOS model, so
+only fewer events a cycle or fewer devices would cut it further. The miss
+stands on the pending list. The whole CI run took 415.7 CPU-minutes of user
+time and 90 minutes on 8 cores.
 
 What is still open
 ------------------
 
 The misses above stand in the pending list of the sign-off configuration,
 with their reasons. The largest open items are the model comparison, which
-agrees within 2 codes but runs outside CI for its CPU, the CPU time of a
-whole-converter run, the INL stretch row (0.0369% FS, 0.0294% with a third
-CoI stage, against 0.02%), and the gain error at ff_hot against the plan's
-design target.
+agrees within 1 code at tt but runs outside CI for its CPU, the CPU time of a
+whole-converter run, the INL stretch row (0.0368% FS, 0.0296% with a third
+CoI stage, against 0.02%), and the residual offset with the clock
+generator's own phases at ff_hot (-353.3 uV in one of nine samples, outside
+CI).

@@ -460,10 +460,16 @@ Model comparison runs
   to 2 of the model's (worst 2 at tt with -0.45 and +0.45 V in, where the
   transistors give 515 and 3581 and the model 513 and 3583). Between those
   two inputs the model's gain error is -0.07% and the transistors' -0.20%,
-  so the model does not carry all of the converter's gain error at tt; its
-  cause is not isolated (the gain_error_target row of the pending list).
-  The conversions took
-  13.4 to 14.8 CPU-minutes of transient each, 211 in all.
+  so the model did not carry all of the converter's gain error at tt. The
+  conversions took 13.4 to 14.8 CPU-minutes of transient each, 211 in all.
+- make model_check at tt after the chop timing change, on the deck of
+  revision 657b694 in the work tree on 2026-12-24: the transistors gave 513,
+  2047 and 3583 at -0.45, 0 and +0.45 V, and the model 513, 2048 and 3583.
+  The +-0.45 V spans are now equal (3070 codes, -0.065% against the ideal
+  3072), so the leak that the chop change removed was the difference. The
+  runs at -0.2 and +0.2 V both stopped with timestep too small at
+  5725.18 us, 180 ns after a clock edge in cycle 80 of the frame. Each
+  conversion took 61 to 62 CPU-minutes, with nine runs sharing eight cores.
 
 Chop timing
 -----------
@@ -501,9 +507,23 @@ Chop timing
   ss_cold and -0.025% at ff_hot (codes 3413 and 682, 3413 and 683, 3412 and
   682), against -0.171%, -0.025% and -0.245% in CI of dfe9d8d. The leak was
   the transistors' gain error beyond the model's. The ss_hot run stopped on a
-  NaN Newton solve at 13575.3 us, in cycle 110 of the second frame, so its
-  gain error is not measured; with any netlist change the stop moves, and no
-  second attempt fitted in this revision.
+  NaN Newton solve at 13575.3 us, in cycle 110 of the second frame, 260 ns
+  after a rising clock edge, as phi2e rose. Its steps there were already 0.2
+  to 1 ns.
+- The bench's step window ended at 330 ns after each edge, while at ss_hot the
+  late phases rise up to 280 ns after it and the integrators slew for about
+  150 ns more. With the window widened to 450 ns (signoff sim in the work
+  tree on revision 3fa2930, 2026-12-24), ss_hot, ss_cold and ff_hot
+  converted with 128 decisions in each frame and a clean chop sequence:
+  3413 and 683, 3413 and 683, 3412 and 682, at 90.6 to 92.4 CPU-minutes a run
+  (about 12% more time points than before). tt stopped at 14525.1 us, 100 ns
+  after the clock edge that follows the bench's last measurement at
+  14524 us, so all its figures had been taken. The bench now ends on that
+  edge. The clean-clone CI run of 657b694 converted with it at all four
+  corners, with 128 decisions in each frame and a clean chop sequence: 3413
+  and 682 at tt (gain error +0.012%), 3413 and 683 at ss_hot and ss_cold
+  (-0.025%), 3412 and 682 at ff_hot (-0.025%), at 83.7 to 85.9 CPU-minutes
+  a run.
 - The same runs took 81 to 84 CPU-minutes a corner with eight runs sharing
   the machine. The first 44 cycles of the bench took 650 CPU-s on the
   revision before the drawn leaves and 850 to 940 CPU-s on this one, on the
@@ -546,6 +566,17 @@ Residual offset bench
   mismatch run (10 samples at four corners, 50 runs with the crossing row)
   would add about 146 CPU-minutes, which with the converter bench puts CI
   over 200 CPU-minutes, so it runs in make offset_clockgen, outside CI.
+- That mismatch run (revision 657b694 in the work tree, 2026-12-24, the same
+  10 seeds a corner) misses the specification's 300 uV at ff_hot: -353.3 to
+  -152.9 uV over 9 runs, against -117.5 to +90.8 uV from the bench-source
+  phases over the four corners. tt gave -167.7 to -31.4 uV (9 runs), ss_hot
+  -103.1 to +75.0 uV (10 runs) and ss_cold -85.5 to +75.3 uV (7 runs). The
+  clock generator's own phases move the residual by about -70 uV at tt and
+  -150 to -250 uV at ff_hot, where x1's common mode also ends 58 mV above
+  vcm (38 mV at tt). The cause is not found yet. Five runs stopped with
+  timestep too small, three of them in the supply ramp or the first cycles.
+  The row in CI still runs on bench-source phases, so it does not see this,
+  and the miss stands on the pending list.
 
 Second OTA layout
 -----------------

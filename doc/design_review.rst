@@ -236,10 +236,11 @@ below, each with the run that covers it.
    * - G2
      - The model has no chop leak, and the binding INL row is model-only.
      - serious
-     - Covered once G1 removed the leak: the model and the transistors are
-       compared on the +-0.45 V span at tt.
-     - make model_check at tt after G1 (design notes, section "Model
-       comparison runs")
+     - Covered once G1 removed the leak: the model's and the transistors'
+       +-0.45 V spans at tt are now equal, 3070 codes each.
+     - make model_check at tt after G1 at -0.45, 0 and +0.45 V (design notes,
+       section "Model comparison runs"); its runs at -0.2 and +0.2 V stopped
+       on the solver
    * - G3
      - The residual-offset bench ran on ideal phases with the reference idle,
        so it never saw the product's chop edge or a moving x1.
@@ -248,7 +249,8 @@ below, each with the run that covers it.
        chop edge in the gap after phi2. The same bench on the clock generator
        itself takes five times the CPU and runs outside CI.
      - row int1_residual_offset (10 samples at every corner); make
-       offset_clockgen, outside CI, listed in the pending list
+       offset_clockgen, outside CI, which misses 300 uV at ff_hot (-353.3 uV
+       in one of 9 samples) and stands on the pending list
    * - G4
      - ota1_ac and the model's OTA1 sweep held the output common mode 2 to
        5 mV above vcm, below the converter's 6.5 to 27 mV.

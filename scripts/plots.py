@@ -121,7 +121,7 @@ def adc_frame(signoff, out, run):
     axes.set_ylabel("differential output (V)")
     axes.set_title("Integrator outputs over the first frame at +0.4 V, tt")
     axes.legend(fontsize=7)
-    save(fig, os.path.join(out, "adc_frame.png"), f"schematic converter (first OTA extracted); {run}")
+    save(fig, os.path.join(out, "adc_frame.png"), f"schematic converter (both OTAs and the comparator extracted); {run}")
 
 
 def main(argv):

@@ -48,7 +48,7 @@ what the image lacks. Other targets:
 | `make offsets` | two converter runs at tt with the comparator's input offset at +5 mV and -5 mV (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, and the review runs (outside CI) |
 | `make model` | builds the real-number model of the modulator with the logic into `build/model/run_model.vvp` |
-| `make model_check` | the model against the transistor converter at -0.45, -0.2, 0, +0.2 and +0.45 V, at tt, ss_hot and ss_cold, fifteen runs side by side (outside CI, about 211 CPU-minutes) |
+| `make model_check` | the model against the transistor converter at -0.45, -0.2, 0, +0.2 and +0.45 V, at tt, ss_hot and ss_cold, fifteen runs side by side (outside CI, 61 to 62 CPU-minutes a conversion on the machine of 2026-12-24) |
 | `make logic_bench` | the self-checking Icarus bench of the logic around the model |
 | `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, with slack at the slow and fast Liberty corners |
 | `make plots PLOTS_RUN=... MODEL_CHECK_RUN=...` | the datasheet's plots from the run folders of a sign-off run and of `make model_check` |
@@ -61,52 +61,30 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-The table below is still that of the CI run of revision dfe9d8d. The design
-has changed since then, and no clean-clone CI run of the changed design has
-finished yet. The changes are: the chop state steps in the gap after phi2
-(design notes, section "Chop timing"); the first OTA's cascodes are longer;
-the first OTA's benches hold the converter's output common mode; the
-residual-offset bench runs with the reference live and bit alternating; and
-the second OTA and the comparator are drawn, and every bench that holds them
-simulates their extraction. From `signoff sim` runs of revision b64608d in
-the work tree on 2026-12-24 (schematic, with the first OTA, second OTA and
-comparator extracted), the converter gave codes 3413 and 682 at tt, 3413 and
-683 at ss_cold and 3412 and 682 at ff_hot for +0.4 V and -0.4 V in, gain
-errors of +0.012%, -0.025% and -0.025% (-0.171%, -0.025% and -0.245% in the
-table), and 0.521 uA of vdda current at tt. At ss_hot that run stopped on a
-NaN Newton solve at 13575.3 us, so the converter rows that it feeds are on
-the pending list with that stop. The same runs took 81 to 84 CPU-minutes a
-corner on this machine, so the whole CI run is now over its 200 CPU-minutes
-(pending row conversion_cpu). The first OTA alone gives 71.96 dB of DC gain
-at ff_hot (its own row asks for 70 dB), the second OTA 79.55 deg of phase
-margin at its worst corner, and the comparator decides on 1 mV within
-26.6 ns, each from `signoff run` of its own configuration, which ended
-SIGNOFF PASS. The kit's KLayout LVS deck matches all three drawn cells.
+The figures come from the clean-clone CI run of revision 657b694 (`bash
+.ci/run` with an empty HOME, on 2026-12-24). Its `signoff run
+signoff/iadc.toml` ended `SIGNOFF OPEN` with 30 of 31 rows met, open only on
+model_agreement, and the three planted faults of the converter caught; `signoff
+run` of `signoff/ota1.toml`, `signoff/ota2.toml` and `signoff/comparator.toml`
+ended `SIGNOFF PASS`. The run took 90 minutes on 8 cores and 415.7
+CPU-minutes of user time (the shell's `times` at the end of the run), over the
+200 CPU-minutes that CI may use: the four converter runs took 84 to 86
+CPU-minutes each (pending row conversion_cpu). The revisions after it change
+documents, the plots and a plot's label, and the reasons of the pending
+list's own rows, which no check reads.
 
-The figures come from the clean-clone CI run of revision dfe9d8d
-(`bash .ci/run` with an empty HOME, on 2026-12-24), whose `signoff run
-signoff/iadc.toml` ended `SIGNOFF OPEN`, open only on model_agreement, and
-whose `signoff run signoff/ota1.toml` ended `SIGNOFF PASS`. The run took 31
-minutes on 8 cores, beside the `make model_check` run below, and 118.4
-CPU-minutes of user time (the shell's `times` at the end of the run). The
-clean-clone CI run of revision 6197105, which changes documents, plots, a
-comment and the pending list, gave the same table, the same outcomes of
-both configurations and the same planted faults caught, in 25 minutes on 8
-cores and 109.1 CPU-minutes of user time. The revisions after it change
-documents only.
+model_agreement comes from `make model_check` at tt on the same circuit,
+outside CI: the transistors gave 513, 2047 and 3583 at -0.45, 0 and +0.45 V
+against the model's 513, 2048 and 3583. Its runs at -0.2 and +0.2 V stopped on
+the solver at 5725.18 us, and the slow corners were not run for this
+revision, so CI lists the row as open in `signoff/pending`.
 
-model_agreement comes from `make model_check` of the same revision on the
-same day, outside CI: its fifteen transistor conversions took 211
-CPU-minutes of transient, which with the rest of CI is over the 200
-CPU-minutes that CI may use, so CI lists the row as open in
-`signoff/pending`. Every conversion finished, and the codes were within 0 to
-2 of the model's.
-
-The first OTA comes from its extracted layout (capacitance only) in every
-bench that holds it, and every other block from its schematic with
-estimated wire loads. In the Source column, "configured" marks a bench whose
-only block is the first OTA, "schematic" a bench that holds at least one
-block from its schematic, and "model" the real-number model with its
+The first OTA, the second OTA and the comparator come from their extracted
+layouts (capacitance only) in every bench that holds them; the bias, the
+clock generator and the two switched-capacitor networks come from their
+schematics with estimated wire loads. In the Source column, "configured"
+marks a bench whose blocks are all drawn, "schematic" a bench that holds at
+least one block from its schematic, and "model" the real-number model with its
 parameters from block benches at that corner. The logic rows come from RTL
 simulation and the routed logic, have no analog corner, and stand in the tt
 column. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V,
@@ -115,24 +93,24 @@ ff_hot with the temperature at 0 C. The table is written by
 `scripts/results_table.py` from the run's `spec/values.csv` and the values
 that `scripts/model_bench.py collect` takes from the model_check run
 folders. input_noise is an estimate from .noise plus kT/C. inl_stretch is a
-stretch row, missed: 0.0369% FS with the two-stage decimator and 0.0294% with
+stretch row, missed: 0.0368% FS with the two-stage decimator and 0.0296% with
 a third CoI stage, against 0.02%.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| supply_current (uA) | <= 1.5 | 0.515 |  |  |  | schematic |
-| conversion_typical (LSB) | <= 12 | 3.34 |  |  |  | schematic |
-| conversion (LSB) | <= 12 | 3.34 | 1.341 | 0.3408 | 3.34 | schematic |
-| gain_error (%) | -0.5 to 0.5 | -0.1714 | -0.09819 | -0.02495 | -0.2446 | schematic |
-| ota1_dc_gain (dB) | >= 60 | 74.85 | 72.61 | 75.43 | 70.01 | configured |
-| ota1_phase_margin (deg) | >= 55 | 79.24 | 81.36 | 82.81 | 78.83 | configured |
-| int1_settling (us) | <= 20 | 6.275 | 7.246 | 6.525 | 6.178 | schematic |
-| int1_residual_offset (uV) | -300 to 300 | -131.5 to 41.75 (10 samples) | -121.5 to 27.67 (10 samples) | -104.9 to 27.95 (10 samples) | -157.8 to 2.731 (10 samples) | schematic |
-| ota2_phase_margin (deg) | >= 55 | 85.4 | 85.74 | 85.73 | 85.26 | schematic |
-| inl (% FS) | <= 0.05 |  | 0.03691 |  |  | model (schematic block benches) |
-| inl_stretch (stretch) (% FS) | <= 0.02 |  | 0.03691 |  |  | model (schematic block benches) |
-| model_agreement (LSB) | <= 4 | 0 to 2 (5 inputs) | 0 to 1 (5 inputs) | 0 to 1 (5 inputs) |  | model and schematic |
-| input_noise (stretch) (uV rms) | <= 40 | 32.54 | 36.08 | 33.11 | 33.99 | configured |
+| supply_current (uA) | <= 1.5 | 0.521 |  |  |  | schematic |
+| conversion_typical (LSB) | <= 12 | 0.6602 |  |  |  | schematic |
+| conversion (LSB) | <= 12 | 0.6602 | 0.3408 | 0.3408 | 1.34 | schematic |
+| gain_error (%) | -0.5 to 0.5 | 0.01172 | -0.02495 | -0.02495 | -0.02487 | schematic |
+| ota1_dc_gain (dB) | >= 60 | 75.93 | 73.48 | 76.54 | 71.96 | configured |
+| ota1_phase_margin (deg) | >= 55 | 77.11 | 79.45 | 80.54 | 76.82 | configured |
+| int1_settling (us) | <= 20 | 6.243 | 7.213 | 6.489 | 6.142 | schematic |
+| int1_residual_offset (uV) | -300 to 300 | -56.67 to 63.74 (10 samples) | -47.67 to 60.1 (10 samples) | -36.51 to 55.37 (10 samples) | -117.5 to 90.75 (10 samples) | schematic |
+| ota2_phase_margin (deg) | >= 55 | 79.95 | 80 | 80.19 | 80.05 | configured |
+| inl (% FS) | <= 0.05 |  | 0.03682 |  |  | model (schematic block benches) |
+| inl_stretch (stretch) (% FS) | <= 0.02 |  | 0.03682 |  |  | model (schematic block benches) |
+| model_agreement (LSB) | <= 4 | 0 to 1 (3 inputs) | no figure | no figure |  | model and schematic |
+| input_noise (stretch) (uV rms) | <= 40 | 32.55 | 36.07 | 33.11 | 34.01 | configured |
 | logic_bench_failures (checks) | <= 0 | 0 |  |  |  | RTL, Icarus |
 | logic_reset_unknowns (outputs) | <= 0 | 0 |  |  |  | RTL, Icarus |
 | flow_setup_slack_slow (ns) | >= 0 | 1500 |  |  |  | routed logic, stock flow |
@@ -142,37 +120,44 @@ a third CoI stage, against 0.02%.
 | flow_route_violations (violations) | <= 0 | 0 |  |  |  | routed logic, stock flow |
 | frame_decisions (decisions) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | chop_sequence (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| ota1_gain_swing (dB) | >= 60 | 74.53 | 64.09 | 69.75 | 69.24 | configured |
-| int1_residual_offset_fast_cold (uV) | -300 to 300 |  |  |  | -163.6 to 47.34 (10 samples) | schematic |
-| phase_gap (ns) | >= 50 | 106.3 | 165.6 | 150.9 | 76.77 | schematic |
-| phase_gap_max (ns) | <= 1000 | 108.1 | 167.6 | 152.2 | 77.91 | schematic |
-| early_lead (ns) | >= 20 | 36.55 | 54.07 | 44.39 | 31.26 | schematic |
+| ota1_gain_swing (dB) | >= 60 | 75.59 | 61.92 | 68.3 | 71.21 | configured |
+| int1_residual_offset_fast_cold (uV) | -300 to 300 |  |  |  | -95.23 to 103.7 (10 samples) | schematic |
+| phase_gap (ns) | >= 50 | 104.8 | 163.2 | 149.5 | 76.94 | schematic |
+| phase_gap_max (ns) | <= 1000 | 109.3 | 169.5 | 153.7 | 78.84 | schematic |
+| early_lead (ns) | >= 20 | 36.28 | 53.76 | 44.11 | 30.98 | schematic |
 | chop_start (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | first_decision (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| clockgen_current (nA) | <= 60 | 48.35 |  |  |  | schematic |
+| clockgen_current (nA) | <= 60 | 50.24 |  |  |  | schematic |
+| ota1_klayout_lvs (mismatches) | <= 0 | 0 |  |  |  | configured |
+| ota2_klayout_lvs (mismatches) | <= 0 | 0 |  |  |  | configured |
+| comparator_klayout_lvs (mismatches) | <= 0 | 0 |  |  |  | configured |
 
 The converter bench of the same run printed these figures besides its rows:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Codes at +0.4 V and -0.4 V | 3410, 684 | 3412, 684 | 3413, 683 | 3410, 686 |
+| Codes at +0.4 V and -0.4 V | 3413, 682 | 3413, 683 | 3413, 683 | 3412, 682 |
 | Decisions in frames 1 and 2 | 128, 128 | 128, 128 | 128, 128 | 128, 128 |
-| vdda current over frame 1 (uA) | 0.515 | 0.500 | 0.490 | 0.663 |
-| x1 and x2 swing (V) | 0.343, 0.307 | 0.334, 0.269 | 0.333, 0.285 | 0.342, 0.299 |
-| x1 and x2 common mode at the first frame (mV) | 14.9, 23.0 | 8.8, 22.4 | 6.5, 20.5 | 26.9, 24.1 |
-| x1 after the last reset (uV) | -0.0629 | -0.0403 | -0.0943 | -0.0782 |
+| vdda current over frame 1 (uA) | 0.521 | 0.505 | 0.495 | 0.679 |
+| refp and refn current over frame 1 (nA) | 1.52, -1.50 | 1.64, -1.63 | 1.64, -1.63 | 1.41, -1.40 |
+| x1 and x2 swing (V) | 0.324, 0.267 | 0.331, 0.264 | 0.330, 0.262 | 0.323, 0.267 |
+| x1 and x2 common mode at the first frame (mV) | 14.6, 39.5 | 8.6, 37.5 | 6.3, 33.5 | 26.4, 46.1 |
+| x1 after the last reset (uV) | -0.0837 | -0.0477 | -0.0491 | -0.0622 |
 
-The model at ss_hot (model_inl of the same run) gives an INL of 0.0369% FS,
-a gain error of -0.0555% and an offset of -0.002 LSB before the host's
-two-point calibration, and 0.0369% FS, -0.0456% and -0.002 LSB after it
-(`doc/datasheet.rst`, section "Calibration"). The first OTA alone
-(`signoff/ota1.toml`, extracted) gives a DC gain in its integrator feedback
-of 70.01 (ff_hot) to 75.43 dB (ss_cold) against the plan's 70 dB, on a cell
-of 9614 um2. Four planted faults are caught: two in circuits
-(chop_clear_on_int_rst, and ci1_half_array, which moves the model's INL),
-one in the layout (dummy_gates_floating, in `signoff/ota1.toml`) and one in
-the logic (valid_two_cycles). The rows and plan targets not met are listed,
-with their reasons, in `signoff/pending`, which CI prints.
+The model at ss_hot (model_inl of the same run) gives an INL of 0.0368% FS,
+a gain error of -0.0551% and an offset of 0.002 LSB before the host's
+two-point calibration, and 0.0368% FS, -0.0453% and 0.002 LSB after it
+(`doc/datasheet.rst`, section "Calibration"). Each drawn cell alone, extracted:
+the first OTA gives 71.96 (ff_hot) to 76.54 dB (ss_cold) of DC gain in its
+integrator feedback on 9894 um2, the second OTA 79.55 to 79.83 deg of phase
+margin on 6752 um2, and the comparator decides on 1 mV in 17.4 to 26.6 ns on
+2132 um2. Four planted faults are caught: two in circuits
+(chop_clear_inverted, and ci1_half_array, which moves the model's INL), one
+in the layout (dummy_gates_floating, in `signoff/ota1.toml`) and one in the
+logic (valid_two_cycles). The residual-offset bench driven by the clock
+generator itself, outside CI, misses 300 uV at ff_hot in one of nine
+samples (-353.3 uV). That and the other rows and plan targets not met are
+listed, with their reasons, in `signoff/pending`, which CI prints.
 
 ## Files
 
