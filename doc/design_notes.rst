@@ -577,6 +577,17 @@ Residual offset bench
   timestep too small, three of them in the supply ramp or the first cycles.
   The row in CI still runs on bench-source phases, so it does not see this,
   and the miss stands on the pending list.
+- Without mismatch the clock-generator bench gives -235.2 uV at ff_hot and
+  -86.8 uV at tt. Copies of the bench-source deck at ff_hot without mismatch
+  (outside CI, on 2026-12-24) narrow it down. The deck as it is gives
+  -39.5 uV. With the clock generator's timing at ff_hot, 65 to 80 ns gaps and
+  a 30 ns early lead, it gives -32.4 uV, so the gaps are not the cause. With
+  chop_b stepping 3 ns after chop it gives -149.6 uV, and 10 ns after it
+  -110.7 uV. In the clock generator chop_b is driven from state0_b, one
+  inverter after state0, and both drivers are l = 1 um devices with unequal
+  rise and fall, so the two chopper clocks do not cross together. That skew
+  is the likeliest cause. Its fix (chop and chop_b from matched drivers that
+  cross at mid-supply) and a rerun of make offset_clockgen are not made yet.
 
 Second OTA layout
 -----------------
