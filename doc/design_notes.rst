@@ -586,8 +586,18 @@ Residual offset bench
   -110.7 uV. In the clock generator chop_b is driven from state0_b, one
   inverter after state0, and both drivers are l = 1 um devices with unequal
   rise and fall, so the two chopper clocks do not cross together. That skew
-  is the likeliest cause. Its fix (chop and chop_b from matched drivers that
-  cross at mid-supply) and a rerun of make offset_clockgen are not made yet.
+  is the likeliest cause.
+- In the clock-generator bench at ff_hot the two cross 2.8 ns apart, chop_b
+  late where chop falls and early where chop rises. So the skew comes from
+  the drivers' rise against their fall (4.4 ns fall, 6.1 ns rise), more than
+  from the inverter between state0 and state0_b, and it changes sign with the
+  direction of the step. Trials on a copy of the clock generator, none kept:
+  a transmission gate in chop's path alone moved its edge by 0.1 ns; a weak
+  cross-coupled pair between chop and chop_b left 2.8 ns; a transmission
+  gate of l = 0.5 um with the driver PMOS at 0.42 um gave +0.9 and -1.7 ns,
+  and at 0.8 um -1.6 and +0.5 ns; at 0.6 um the chop counter stepped a cycle
+  late on its second step. The fix and a rerun of make offset_clockgen are
+  not made yet, and any fix must hold chop_start and chop_sequence.
 
 Second OTA layout
 -----------------
