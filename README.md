@@ -70,8 +70,8 @@ ended `SIGNOFF PASS`. The run took 90 minutes on 8 cores and 415.7
 CPU-minutes of user time (the shell's `times` at the end of the run), over the
 200 CPU-minutes that CI may use: the four converter runs took 84 to 86
 CPU-minutes each (pending row conversion_cpu). The revisions after it change
-documents, the plots and a plot's label, and the reasons of the pending
-list's own rows, which no check reads.
+documents, the plots and a plot's label, and the reason texts of pending
+rows, not their keys.
 
 model_agreement comes from `make model_check` at tt on the same circuit,
 outside CI: the transistors gave 513, 2047 and 3583 at -0.45, 0 and +0.45 V
