@@ -90,15 +90,6 @@ crossings: layout
 	cat $(CROSSINGS_OUT)/blocks.log $(CROSSINGS_OUT)/offset.log $(CROSSINGS_OUT)/worst_start.log $(CROSSINGS_OUT)/vcm_switches.log $(CROSSINGS_OUT)/input_cm.log
 	test ! -e $(CROSSINGS_OUT)/failed
 
-# Outside CI: the residual-offset bench driven by the clock generator itself, with the mismatch
-# run of the sign-off row at every corner. It takes about 3 CPU-minutes a run.
-OFFSET_CLOCKGEN_OUT ?= build/offset_clockgen
-
-.PHONY: offset_clockgen
-offset_clockgen: layout
-	signoff sim $(CROSSINGS_CONFIG) int1_offset_clockgen --corner tt,ss_hot,ss_cold,ff_hot --samples 10 \
-	    -j $(MODEL_CHECK_JOBS) --out $(OFFSET_CLOCKGEN_OUT) | tee $(OFFSET_CLOCKGEN_OUT).log
-
 # The self-checking logic bench around the model. Inside signoff it builds in the run's folder.
 # Its log is printed only after a clean run, so that a run error never shows a figure.
 LOGIC_BENCH_DIR = $(or $(SIGNOFF_DIR),build/model)

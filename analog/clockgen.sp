@@ -143,41 +143,58 @@ XGBN gate2 gate2_b vss vss sg13_lv_nmos w=0.3u l=0.13u  $ slave nmos gates
 XGBP gate2 gate2_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u  $ slave nmos gates
 
 * CHOP DRIVERS
-XCHN1 chop state0 vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
-XCHP1 chop state0 vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
-XCHN2 chop_b state0_b vss vss sg13_lv_nmos w=0.15u l=1u  $ driver
-XCHP2 chop_b state0_b vdda vdda sg13_lv_pmos w=0.3u l=1u  $ driver
+* chop and chop_b must cross together. Between their crossings both the straight and the crossed
+* switches of OTA1's choppers conduct, and the input chopper then shorts the summing nodes while
+* they hold the OTA's raw offset: a 2.8 ns skew gave -235 uV of residual offset at ff_hot, no
+* skew +40 uV. Both paths start from one private inverter, so the counter's state0 sees one small
+* gate, and pass one more stage each: an inverter for chop, an open transmission gate of about
+* the same delay for chop_b. The drivers' PMOS is four times the NMOS, so they rise as fast as
+* they fall and the skew is the same on both edges.
+XCHXN chop_x state0 vss vss sg13_lv_nmos w=0.15u l=0.13u  $ private copy of state0_b, light load on the counter
+XCHXP chop_x state0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u  $ private copy of state0_b
+XCHAN chop_a chop_x vss vss sg13_lv_nmos w=0.15u l=0.13u  $ chop's path, one inverter
+XCHAP chop_a chop_x vdda vdda sg13_lv_pmos w=0.3u l=0.13u  $ chop's path, one inverter
+XCHTN chop_t vdda chop_x vss sg13_lv_nmos w=0.15u l=0.13u  $ chop_b's path, open gate of the inverter's delay
+XCHTP chop_t vss chop_x vdda sg13_lv_pmos w=0.3u l=0.13u  $ chop_b's path, open gate of the inverter's delay
+XCHN1 chop chop_a vss vss sg13_lv_nmos w=0.15u l=1u  $ driver, long for 5 ns edges on the chopper gates
+XCHP1 chop chop_a vdda vdda sg13_lv_pmos w=0.6u l=1u  $ driver, rise equal to fall: 0.45 um left 1 ns of skew
+XCHN2 chop_b chop_t vss vss sg13_lv_nmos w=0.15u l=1u  $ driver, long for 5 ns edges on the chopper gates
+XCHP2 chop_b chop_t vdda vdda sg13_lv_pmos w=0.6u l=1u  $ driver, rise equal to fall
 
 * WIRE LOAD ESTIMATES
-* Every gate output and latch node carries a few fF of local wire. The solver's step control
-* needs them too: without a capacitor on a latch node nothing bounds the step, and a step
-* across a phase edge can land the latch in its other state.
-cw_clk_b clk_b vss 2f
-cw_sel1 sel1 vss 2f
-cw_sel2 sel2 vss 2f
-cw_early1_b early1_b vss 2f
-cw_early2_b early2_b vss 2f
-cw_late1_b late1_b vss 2f
-cw_late2_b late2_b vss 2f
-cw_late1 late1 vss 2f
-cw_late2 late2 vss 2f
-cw_clock2_b clock2_b vss 2f
-cw_rst_s rst_s vss 2f
-cw_rst_lb rst_lb vss 2f
-cw_master0 master0 vss 2f
-cw_master0_b master0_b vss 2f
-cw_master0_q master0_q vss 2f
-cw_master1 master1 vss 2f
-cw_master1_b master1_b vss 2f
-cw_master1_q master1_q vss 2f
-cw_clock2e_b clock2e_b vss 2f
-cw_gate2 gate2 vss 2f
-cw_gate2_b gate2_b vss 2f
-cw_slave0 slave0 vss 2f
-cw_slave1 slave1 vss 2f
-cw_state0 state0 vss 2f
-cw_state0_b state0_b vss 2f
-cw_state1 state1 vss 2f
-cw_state1_b state1_b vss 2f
+* Every gate output and latch node carries local wire, 5 fF each: the drawn leaves carry more
+* than their first estimates. The solver needs them too. Without a capacitor on a latch node
+* nothing bounds the step, and with 2 fF a Newton solve diverged as phi2e opened the chop
+* counter's masters and kicked master0 60 mV above the supply.
+cw_clk_b clk_b vss 5f
+cw_sel1 sel1 vss 5f
+cw_sel2 sel2 vss 5f
+cw_early1_b early1_b vss 5f
+cw_early2_b early2_b vss 5f
+cw_late1_b late1_b vss 5f
+cw_late2_b late2_b vss 5f
+cw_late1 late1 vss 5f
+cw_late2 late2 vss 5f
+cw_clock2_b clock2_b vss 5f
+cw_rst_s rst_s vss 5f
+cw_rst_lb rst_lb vss 5f
+cw_master0 master0 vss 5f
+cw_master0_b master0_b vss 5f
+cw_master0_q master0_q vss 5f
+cw_master1 master1 vss 5f
+cw_master1_b master1_b vss 5f
+cw_master1_q master1_q vss 5f
+cw_clock2e_b clock2e_b vss 5f
+cw_gate2 gate2 vss 5f
+cw_gate2_b gate2_b vss 5f
+cw_slave0 slave0 vss 5f
+cw_slave1 slave1 vss 5f
+cw_state0 state0 vss 5f
+cw_state0_b state0_b vss 5f
+cw_chop_x chop_x vss 5f
+cw_chop_a chop_a vss 5f
+cw_chop_t chop_t vss 5f
+cw_state1 state1 vss 5f
+cw_state1_b state1_b vss 5f
 
 .ends clockgen

@@ -1,73 +1,51 @@
-* First integrator residual offset over 16 chopped cycles, input at vcm, reference live
+* First integrator residual offset over 16 chopped cycles on the clock generator, input at vcm,
+* reference live
 
 * TIMING
-* Cycle k starts at 200 us + k * 50 us with phi1 (25 us), then phi2. Four reset cycles before
-* cycle 0 let the CMFB refresh settle. x1 is read late in the phi1 of cycle 0 (reset still
-* closed, chop +) and in the phi1 of cycle 16 (chop + again), so the difference is the charge
-* integrated by 16 phi2 phases.
-* The phases come from sources behind 2 kohm with the clock generator's sequence and a 400 ns gap,
-* and chop steps in the gap after phi2, as the clock generator steps it. bit alternates from 1 in
-* cycle 0 and changes 300 ns into each phi1, as the comparator's does, so the DAC moves x1 by a
-* sixth of VREF every cycle and its 16 steps cancel. The same run on the clock generator itself
-* takes five times the CPU and runs in make offset_clockgen.
+* clk rises at 25 us + k * 50 us, so cycle k has its phi1 from 200 us + k * 50 us, with four
+* reset cycles before cycle 0 to settle the CMFB refresh. x1 is read late in the phi1 of cycle 0
+* (reset still closed, chop +) and in the phi1 of cycle 16 (chop + again), so the difference is
+* the charge integrated by 16 phi2 phases. bit alternates from 1 in cycle 0 and changes 300 ns
+* into each phi1, as the comparator's does, so the DAC moves x1 by a sixth of VREF every cycle
+* and its 16 steps cancel. The phases and chop come from the clock generator, so the row sees
+* the product's chop edge and the skew between chop and chop_b.
 
 * SUPPLY, REFERENCES AND INPUT
-* The supply, vcm and the bias current start from zero and reach their levels at 0.2 us, before
-* the first phi1, so the operating point is the unpowered circuit and every switched-capacitor
-* node starts uncharged.
-vsupply vdda 0 pwl(0 0 0.2u {vdd})
-vcm_src vcm_s 0 pwl(0 0 0.2u 0.6)
+* Every source starts at 0 V and reaches its level at 2 us, so the operating point is the
+* unpowered circuit and the clock generator's latches take their state from its first phi2.
+vsupply vdda 0 pwl(0 0 2u {vdd})
+vcm_src vcm_s 0 pwl(0 0 2u 0.6)
 rcm vcm_s vcm 1k
-vrefp_src refp_s 0 pwl(0 0 0.2u 0.9)
+vrefp_src refp_s 0 pwl(0 0 2u 0.9)
 rrefp refp_s refp 1k
 cdecouple_p refp 0 20p
-vrefn_src refn_s 0 pwl(0 0 0.2u 0.3)
+vrefn_src refn_s 0 pwl(0 0 2u 0.3)
 rrefn refn_s refn 1k
 cdecouple_n refn 0 20p
 rinp vcm_s vinp 1k
 rinn vcm_s vinn 1k
 
 * DECISIONS
-vbit bit_s 0 pulse(0 {vdd} 0.6u 15n 15n 49.985u 100u)
+vbit bit_s 0 pulse(0 {vdd} 0.3u 15n 15n 49.985u 100u)
 rbit bit_s bit 10k
-vbitb bitb_s vdda pulse(0 {-vdd} 0.6u 15n 15n 49.985u 100u)
+vbitb bitb_s 0 pulse({vdd} 0 0.3u 15n 15n 49.985u 100u)
 rbitb bitb_s bit_b 10k
 cw_bit bit 0 10f
 cw_bit_b bit_b 0 10f
 
 * BIAS
-iibias ibias 0 pwl(0 0 0.2u 50n)
+iibias ibias 0 pwl(0 0 2u 50n)
 rtrim2 vdda trim2 10k
 rtrim1 trim1 0 10k
 rtrim0 trim0 0 10k
 xbias ibias trim0 trim1 trim2 ib_ota1 ib_ota2 vdda 0 bias
 
-* PHASES
-* The phases that idle high are referred to vdda, so they rise with it.
-vphi1 phi1_s 0 pulse(0 {vdd} 0.3u 15n 15n 24.6u 50u)
-vphi1b phi1b_s vdda pulse(0 {-vdd} 0.3u 15n 15n 24.6u 50u)
-vphi1e phi1e_s 0 pulse(0 {vdd} 0.3u 15n 15n 24.5u 50u)
-vphi1eb phi1eb_s vdda pulse(0 {-vdd} 0.3u 15n 15n 24.5u 50u)
-vphi2 phi2_s 0 pulse(0 {vdd} 25.3u 15n 15n 24.6u 50u)
-vphi2b phi2b_s vdda pulse(0 {-vdd} 25.3u 15n 15n 24.6u 50u)
-vphi2e phi2e_s 0 pulse(0 {vdd} 25.3u 15n 15n 24.5u 50u)
-vphi2eb phi2eb_s vdda pulse(0 {-vdd} 25.3u 15n 15n 24.5u 50u)
-vchop chop_s vdda pulse(0 {-vdd} 249.95u 15n 15n 99.985u 200u)
-vchopb chopb_s 0 pulse(0 {vdd} 249.95u 15n 15n 99.985u 200u)
-vrst rst_s vdda pwl(0 0 224.8u 0 224.815u {-vdd})
-vrstb rstb_s 0 pwl(0 0 224.8u 0 224.815u {vdd})
-rphi1 phi1_s phi1 2k
-rphi1b phi1b_s phi1_b 2k
-rphi1e phi1e_s phi1e 2k
-rphi1eb phi1eb_s phi1e_b 2k
-rphi2 phi2_s phi2 2k
-rphi2b phi2b_s phi2_b 2k
-rphi2e phi2e_s phi2e 2k
-rphi2eb phi2eb_s phi2e_b 2k
-rchop chop_s chop 2k
-rchopb chopb_s chop_b 2k
-rrst rst_s int_rst 2k
-rrstb rstb_s int_rst_b 2k
+* CLOCK AND RESET
+vclk clk_s 0 pulse(0 {vdd} 25u 15n 15n 24.985u 50u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 2u {vdd} 225.005u {vdd} 225.02u 0)
+rrst rst_s rst_req 1k
+xclock clk rst_req phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b chop chop_b cmp_clk preset int_rst int_rst_b vdda 0 clockgen
 
 * INTEGRATORS
 .include analog/integrator1.sp
@@ -75,7 +53,22 @@ rrstb rstb_s int_rst_b 2k
 xint1 vinp vinn refp refn vcm x1p x1n bit bit_b phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b chop chop_b int_rst int_rst_b ib_ota1 vdda 0 integrator1
 xint2 x1p x1n refp refn vcm x2p x2n bit bit_b phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b int_rst int_rst_b ib_ota2 vdda 0 integrator2
 
+* STEP CONTROL
+* The converter's step bound. Without it a Newton solve diverged on a clock edge at ss_cold, and
+* with the edge breakpoints alone 180 ns after one at tt.
+.include benches/converter_steps.inc
+
 * WIRE LOAD ESTIMATES
+cw_phi1 phi1 0 15f
+cw_phi1_b phi1_b 0 15f
+cw_phi1e phi1e 0 15f
+cw_phi1e_b phi1e_b 0 15f
+cw_phi2 phi2 0 15f
+cw_phi2_b phi2_b 0 15f
+cw_phi2e phi2e 0 15f
+cw_phi2e_b phi2e_b 0 15f
+cw_chop chop 0 8f
+cw_chop_b chop_b 0 8f
 cw_x1p x1p 0 5f
 cw_x1n x1n 0 5f
 

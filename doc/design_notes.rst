@@ -596,8 +596,35 @@ Residual offset bench
   cross-coupled pair between chop and chop_b left 2.8 ns; a transmission
   gate of l = 0.5 um with the driver PMOS at 0.42 um gave +0.9 and -1.7 ns,
   and at 0.8 um -1.6 and +0.5 ns; at 0.6 um the chop counter stepped a cycle
-  late on its second step. The fix and a rerun of make offset_clockgen are
-  not made yet, and any fix must hold chop_start and chop_sequence.
+  late on its second step.
+- The fix: both chopper clocks now start from one private inverter on
+  state0, so the counter sees one small gate, and each passes one more stage
+  (an inverter for chop, an open transmission gate of about the same delay
+  for chop_b) into its driver, whose PMOS is four times its NMOS so that it
+  rises as fast as it falls. On copies of the ff_hot deck without mismatch,
+  driver PMOS widths of 0.3, 0.45 and 0.6 um gave skews of +-2.8, +-1.0 and
+  -0.1/0 ns and residuals of -234.4, -41.2 and +40.2 uV. A weak cross-coupled
+  pair between the two driver inputs, on the 0.45 um drivers, still left
+  +-1.0 ns (-35.5 uV). We kept 0.6 um. The clock-generator bench then gave
+  -0.1 ns on both edges at tt, and the residual without mismatch came to
+  +11.0 uV at tt (-86.8 uV before), +8.9 uV at ss_hot and +41.7 uV at ff_hot
+  (-235.2 uV before). chop_start and the clock generator's other rows hold
+  at the four corners.
+- With the skew gone, the row in CI runs on the clock generator itself: the
+  bench int1_offset takes its phases and chop from the clock generator, with
+  the reference live and bit alternating from a bench source. Three runs of
+  it stopped on the solver. With the 1 us step cap alone, ss_cold stopped on
+  a clock edge at 275 us. With breakpoints after every clock edge, tt sample 6
+  stopped at 925.178 us. With the converter's step bound (tool notes,
+  section "Whole-converter transient"), tt sample 5 stopped at
+  875.177 us, one stop in 24 runs. A dump of that run's last accepted points
+  shows phi2e rising and opening the chop counter's masters, which kicked
+  master0 63 mV above the supply, with steps of 0.5 to 1.8 ns before the
+  failed one. Copies with 5 fF in place of 2 fF on the counter's latch nodes,
+  or with rshunt = 1e12, went through that event. The drawn leaves carry far
+  more wire than their first estimates, so every wire estimate in the clock
+  generator is now 5 fF, and the bench keeps the converter's step bound. Each
+  run takes about 340 CPU-s against 38 CPU-s for the old bench-source deck.
 
 Second OTA layout
 -----------------

@@ -44,7 +44,6 @@ what the image lacks. Other targets:
 | `make klayout_lvs` | the kit's KLayout LVS deck on every drawn cell, one mismatch count a cell |
 | `make bench BENCH=int1_step CORNER=ss_hot` | one bench at one corner |
 | `make chop_probe` | a short copy of the converter bench at ff_hot that prints the first OTA's gate difference at each chop edge (outside CI) |
-| `make offset_clockgen` | the residual-offset bench on the clock generator itself, 10 samples at each corner (outside CI, about 150 CPU-minutes) |
 | `make offsets` | two converter runs at tt with the comparator's input offset at +5 mV and -5 mV (outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the supply and temperature ranges, and the review runs (outside CI) |
 | `make model` | builds the real-number model of the modulator with the logic into `build/model/run_model.vvp` |
