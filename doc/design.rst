@@ -185,6 +185,5 @@ The misses above stand in the pending list of the sign-off configuration,
 with their reasons. The largest open items are the model comparison, which
 agrees within 1 code at tt but runs outside CI for its CPU, the CPU time of a
 whole-converter run, the INL stretch row (0.0368% FS, 0.0296% with a third
-CoI stage, against 0.02%), and the residual offset with the clock
-generator's own phases at ff_hot (-353.3 uV in one of nine samples, outside
-CI).
+CoI stage, against 0.02%), and the CPU time of the residual-offset bench on
+the clock generator.

@@ -531,6 +531,13 @@ Chop timing
   schematics it was 851 CPU-s, and with the old clock generator 910 CPU-s.
   Both revisions are about twice the CPU a cycle that CI of dfe9d8d measured
   on an earlier machine.
+- After the chopper clock drivers were changed and the clock generator's wire
+  estimates raised to 5 fF, the clean-clone CI run of aace819 (2026-12-25)
+  converted at tt, ss_cold and ff_hot, and stopped at ss_hot with "Timestep
+  too small" at 11025.3 us, 300 ns after a rising clock edge in cycle 58 of
+  the second frame, inside the step window. The four converter rows that
+  hold ss_hot are on the pending list with it. A copy of that deck that saves
+  every node from 11024 us is run to name the event.
 
 First OTA gain and common mode
 ------------------------------

@@ -245,12 +245,12 @@ below, each with the run that covers it.
      - The residual-offset bench ran on ideal phases with the reference idle,
        so it never saw the product's chop edge or a moving x1.
      - moderate
-     - The CI bench now runs with the reference live, bit alternating and the
-       chop edge in the gap after phi2. The same bench on the clock generator
-       itself takes five times the CPU and runs outside CI.
-     - row int1_residual_offset (10 samples at every corner); make
-       offset_clockgen, outside CI, which misses 300 uV at ff_hot (-353.3 uV
-       in one of 9 samples) and stands on the pending list
+     - The bench runs on the clock generator's phases and chop, with the
+       reference live and bit alternating. It first missed 300 uV at ff_hot
+       (-353.3 uV), from a 2.8 ns skew between chop and chop_b. The chopper
+       clocks now cross within 0.1 ns.
+     - rows int1_residual_offset (10 samples at every corner) and
+       int1_residual_offset_fast_cold, clean-clone CI of aace819
    * - G4
      - ota1_ac and the model's OTA1 sweep held the output common mode 2 to
        5 mV above vcm, below the converter's 6.5 to 27 mV.
