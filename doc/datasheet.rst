@@ -17,15 +17,12 @@ decision forced to +1, so every code is independent of the one before. The
 chop sequence + - - + starts in cycle 0 of each frame, which the decimator's
 triangular weights cancel, so the first OTA's offset and flicker noise reach
 the code only as the first integrator's residual offset. Over the mismatch
-run (10 fixed-seed samples a corner) that residual lies within -117.5 to
-+90.8 uV before calibration at the four corners, and within -95.2 to
-+103.7 uV at ff_hot and 0 C (signoff sim of revision b64608d's bench with the
-reference live and bit alternating, work tree), inside the specification's
-+-300 uV, and the host's calibration removes it with the rest of the offset.
-With the phases of the clock generator itself in place of the bench's, the
-same mismatch run gives -353.3 to -152.9 uV at ff_hot, one sample beyond
--300 uV, and -167.7 to +75.3 uV at the other three corners (make
-offset_clockgen of revision 657b694, outside CI). That miss is open.
+run on the clock generator's own phases and chop (10 fixed-seed samples a
+corner, reference live and bit alternating, schematic of the clock generator
+with the drawn OTAs, clean-clone CI run of aace819) that residual lies within
+-110.6 to +183.1 uV before calibration at the four corners, and within
+-110.4 to +173.7 uV at ff_hot and 0 C, inside the specification's +-300 uV,
+and the host's calibration removes it with the rest of the offset.
 
 Pins
 ----
@@ -115,8 +112,9 @@ The DAC select of the first integrator connects refp and refn to the same
 node for a gate delay at each change of bit, so each reference carries a
 little charge straight to the other besides the DAC's own. The converter
 bench gives the mean currents over a frame at +0.4 V in (clean-clone CI run
-of revision 657b694, schematic with the first OTA, second OTA and comparator
-extracted):
+of revision 40203eb, schematic with the first OTA, second OTA and comparator
+extracted; ss_hot from the CI run of 657b694, since the run of 40203eb stopped
+there):
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +132,7 @@ extracted):
      - 1.64
      - -1.63
    * - ff_hot
-     - 1.41
+     - 1.42
      - -1.40
 
 The host's references must supply these mean currents, and their
@@ -207,15 +205,17 @@ Specification
 -------------
 
 Every row of the specification, with the design's figure at each corner
-where the row is judged. All figures except model_agreement come from the
-clean-clone CI run of revision 657b694 on 2026-12-24 (``bash .ci/run`` with
-an empty HOME, whose ``signoff run signoff/iadc.toml`` ended SIGNOFF OPEN,
-open only on model_agreement, and whose runs of the three drawn cells'
-configurations ended SIGNOFF PASS). model_agreement comes from ``make
-model_check`` at tt on the same circuit, run outside CI because a transistor
-conversion takes about 61 CPU-minutes: 0 to 1 code at -0.45, 0 and +0.45 V.
-Its runs at -0.2 and +0.2 V stopped on the solver, and the slow corners were
-not run for this revision, so the row stays listed as open in CI.
+where the row is judged. All figures come from the clean-clone CI run of
+revision 40203eb on 2026-12-25 (``bash .ci/run`` with an empty HOME, whose
+``signoff run signoff/iadc.toml`` ended SIGNOFF OPEN, and whose runs of the
+three drawn cells' configurations ended SIGNOFF PASS). The converter run at
+ss_hot stopped on the solver at 11025.3 us, so signoff gives conversion,
+gain_error, frame_decisions and chop_sequence no figure at any corner; at
+tt, ss_cold and ff_hot the converter bench converted with codes 3413 and 683,
+a gain error of -0.025%, 128 decisions in each frame and no wrong chop state
+(its run logs). model_agreement is not measured in CI; ``make model_check`` at
+tt on revision 657b694, before the chopper clock drivers changed, gave 0 to
+1 code at -0.45, 0 and +0.45 V, and it was not rerun on this revision.
 
 Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V, 0 C) and
 ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold is judged at ff_hot
@@ -224,13 +224,14 @@ are all drawn, from their extracted layouts (capacitance only);
 "schematic" marks a bench that holds at least one block from its schematic,
 with the first OTA, the second OTA and the comparator from their extracted
 layouts wherever they are in the bench; "model" marks the real-number model
-with its parameters from block benches at that corner; the logic rows come
-from RTL simulation in Icarus and from the routed logic in the kit's stock
-flow, and have no analog corner, so they stand in the tt column. Offsets over
-the mismatch run give the range of the 10 fixed-seed samples; model_agreement
-gives the range over the inputs. inl_stretch is a stretch row, missed: the
-model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
-0.02% (Calibration, above).
+with its parameters from block benches at that corner; "none" marks a row
+without a figure; the logic rows come from RTL simulation in Icarus and from
+the routed logic in the kit's stock flow, and have no analog corner, so they
+stand in the tt column. Offsets over the mismatch run give the range of the
+10 fixed-seed samples. inl_stretch is a stretch row, missed: the model gives
+0.0368% FS with two CoI stages and 0.0296% with a third, against 0.02%
+(Calibration, above). The table is written by ``scripts/results_table.py``
+from the run's values.
 
 .. list-table::
    :header-rows: 1
@@ -244,32 +245,32 @@ model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
      - Source
    * - supply_current (uA)
      - <= 1.5
-     - 0.521
+     - 0.5231
      -
      -
      -
      - schematic
    * - conversion_typical (LSB)
      - <= 12
-     - 0.6602
+     - 0.3402
      -
      -
      -
      - schematic
    * - conversion (LSB)
      - <= 12
-     - 0.6602
-     - 0.3408
-     - 0.3408
-     - 1.34
-     - schematic
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - none
    * - gain_error (%)
      - -0.5 to 0.5
-     - 0.01172
-     - -0.02495
-     - -0.02495
-     - -0.02487
-     - schematic
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - none
    * - ota1_dc_gain (dB)
      - >= 60
      - 75.93
@@ -286,17 +287,17 @@ model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
      - configured
    * - int1_settling (us)
      - <= 20
-     - 6.243
-     - 7.213
-     - 6.489
-     - 6.142
+     - 6.239
+     - 7.212
+     - 6.486
+     - 6.141
      - schematic
    * - int1_residual_offset (uV)
      - -300 to 300
-     - -56.67 to 63.74 (10 samples)
-     - -47.67 to 60.1 (10 samples)
-     - -36.51 to 55.37 (10 samples)
-     - -117.5 to 90.75 (10 samples)
+     - -89.22 to 100.6 (10 samples)
+     - -89.17 to 102.5 (10 samples)
+     - -90.38 to 56.58 (10 samples)
+     - -110.6 to 183.1 (10 samples)
      - schematic
    * - ota2_phase_margin (deg)
      - >= 55
@@ -321,11 +322,11 @@ model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
      - model (schematic block benches)
    * - model_agreement (LSB)
      - <= 4
-     - 0 to 1 (3 inputs)
+     - no figure
      - no figure
      - no figure
      -
-     - model and schematic
+     - none
    * - input_noise (stretch) (uV rms)
      - <= 40
      - 32.55
@@ -384,18 +385,18 @@ model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
      - routed logic, stock flow
    * - frame_decisions (decisions)
      - <= 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - none
    * - chop_sequence (cycles)
      - <= 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - none
    * - ota1_gain_swing (dB)
      - >= 60
      - 75.59
@@ -408,28 +409,28 @@ model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
      -
      -
      -
-     - -95.23 to 103.7 (10 samples)
+     - -110.4 to 173.7 (10 samples)
      - schematic
    * - phase_gap (ns)
      - >= 50
-     - 104.8
-     - 163.2
-     - 149.5
-     - 76.94
+     - 111.3
+     - 174.4
+     - 159.4
+     - 81.15
      - schematic
    * - phase_gap_max (ns)
      - <= 1000
-     - 109.3
-     - 169.5
-     - 153.7
-     - 78.84
+     - 115.5
+     - 180.1
+     - 163.3
+     - 83
      - schematic
    * - early_lead (ns)
      - >= 20
-     - 36.28
-     - 53.76
-     - 44.11
-     - 30.98
+     - 40.52
+     - 60.56
+     - 49.7
+     - 34.39
      - schematic
    * - chop_start (cycles)
      - <= 0
@@ -447,7 +448,7 @@ model gives 0.0368% FS with two CoI stages and 0.0296% with a third, against
      - schematic
    * - clockgen_current (nA)
      - <= 60
-     - 50.24
+     - 52.11
      -
      -
      -

@@ -57,8 +57,9 @@ ss_hot, ss_cold and ff_hot.
    * - OTA1 offset and flicker noise
      - residual within +-300 uV
      - chopping + - - + from cycle 0
-     - -157.8 to +41.8 uV over 10 mismatch samples at each corner, and
-       -163.6 to +47.3 uV at ff_hot at 0 C (int1_offset)
+     - -110.6 to +183.1 uV over 10 mismatch samples at each corner, and
+       -110.4 to +173.7 uV at ff_hot at 0 C, on the clock generator's
+       phases (int1_offset, clean-clone CI of aace819)
    * - OTA2 offset
      - 0.43 mV input-referred
      - below 3 mV

@@ -536,8 +536,11 @@ Chop timing
   converted at tt, ss_cold and ff_hot, and stopped at ss_hot with "Timestep
   too small" at 11025.3 us, 300 ns after a rising clock edge in cycle 58 of
   the second frame, inside the step window. The four converter rows that
-  hold ss_hot are on the pending list with it. A copy of that deck that saves
-  every node from 11024 us is run to name the event.
+  hold ss_hot are on the pending list with it. The bench's saved waves show
+  the event: cmp_clk fell 20 ns after the edge, and at 255 ns phi2 closed
+  the integrating switches, x1 slewed 45 mV in 20 ns, and the solve failed
+  at 277 ns with steps of 1.3 ns. The clean-clone CI run of 40203eb, with
+  the same netlist, stopped at the same time.
 
 First OTA gain and common mode
 ------------------------------
@@ -560,31 +563,29 @@ First OTA gain and common mode
 Residual offset bench
 ---------------------
 
-- The residual-offset bench now runs with the reference live (0.9 V and
+- The residual-offset bench first ran with the reference live (0.9 V and
   0.3 V behind 1 kohm and 20 pF) and bit alternating from 1 in cycle 0,
   changing 300 ns into each phi1, so the DAC moves x1 by a sixth of VREF each
-  cycle (x1 spans about 0.43 V peak to peak with the kicks). Its phases are
-  still bench sources, with the chop edge in the gap after phi2 as the clock
-  generator now places it. Without mismatch it gives -16.7 uV at tt and
+  cycle (x1 spans about 0.43 V peak to peak with the kicks). Its phases were
+  bench sources, with the chop edge in the gap after phi2 as the clock
+  generator places it. Without mismatch it gave -16.7 uV at tt and
   -41.7 uV at ff_hot.
-- The same bench driven by the clock generator itself
-  (benches/int1_offset_clockgen.sp) gives -83.3 uV at tt without mismatch and
-  takes 175 CPU-s a run, against 38 CPU-s for the bench-source version. Its
-  mismatch run (10 samples at four corners, 50 runs with the crossing row)
-  would add about 146 CPU-minutes, which with the converter bench puts CI
-  over 200 CPU-minutes, so it runs in make offset_clockgen, outside CI.
+- The same bench driven by the clock generator itself gave -83.3 uV at tt
+  without mismatch and took 175 CPU-s a run, against 38 CPU-s for the
+  bench-source version, so at first it ran outside CI (make offset_clockgen,
+  since removed).
 - That mismatch run (revision 657b694 in the work tree, 2026-12-24, the same
-  10 seeds a corner) misses the specification's 300 uV at ff_hot: -353.3 to
+  10 seeds a corner) missed the specification's 300 uV at ff_hot: -353.3 to
   -152.9 uV over 9 runs, against -117.5 to +90.8 uV from the bench-source
   phases over the four corners. tt gave -167.7 to -31.4 uV (9 runs), ss_hot
   -103.1 to +75.0 uV (10 runs) and ss_cold -85.5 to +75.3 uV (7 runs). The
   clock generator's own phases move the residual by about -70 uV at tt and
   -150 to -250 uV at ff_hot, where x1's common mode also ends 58 mV above
-  vcm (38 mV at tt). The cause is not found yet. Five runs stopped with
+  vcm (38 mV at tt). Five runs stopped with
   timestep too small, three of them in the supply ramp or the first cycles.
-  The row in CI still runs on bench-source phases, so it does not see this,
-  and the miss stands on the pending list.
-- Without mismatch the clock-generator bench gives -235.2 uV at ff_hot and
+  The row in CI then still ran on bench-source phases, so it did not see
+  this.
+- Without mismatch the clock-generator bench gave -235.2 uV at ff_hot and
   -86.8 uV at tt. Copies of the bench-source deck at ff_hot without mismatch
   (outside CI, on 2026-12-24) narrow it down. The deck as it is gives
   -39.5 uV. With the clock generator's timing at ff_hot, 65 to 80 ns gaps and
@@ -631,7 +632,13 @@ Residual offset bench
   or with rshunt = 1e12, went through that event. The drawn leaves carry far
   more wire than their first estimates, so every wire estimate in the clock
   generator is now 5 fF, and the bench keeps the converter's step bound. Each
-  run takes about 340 CPU-s against 38 CPU-s for the old bench-source deck.
+  run took 415 to 500 s of wall time in CI, against 38 CPU-s for the old
+  bench-source deck.
+- The clean-clone CI run of aace819 (2026-12-25) ran the row's mismatch run
+  on the clock generator with no solver stop in its 50 runs: -89.2 to
+  +100.6 uV at tt, -89.2 to +102.5 uV at ss_hot, -90.4 to +56.6 uV at
+  ss_cold, -110.6 to +183.1 uV at ff_hot, and -110.4 to +173.7 uV at ff_hot
+  and 0 C, inside +-300 uV. The 50 runs added about 350 CPU-minutes to CI.
 
 Second OTA layout
 -----------------

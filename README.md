@@ -60,22 +60,28 @@ tool. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
 
 ## Results
 
-The figures come from the clean-clone CI run of revision 657b694 (`bash
-.ci/run` with an empty HOME, on 2026-12-24). Its `signoff run
-signoff/iadc.toml` ended `SIGNOFF OPEN` with 30 of 31 rows met, open only on
-model_agreement, and the three planted faults of the converter caught; `signoff
-run` of `signoff/ota1.toml`, `signoff/ota2.toml` and `signoff/comparator.toml`
-ended `SIGNOFF PASS`. The run took 90 minutes on 8 cores and 415.7
-CPU-minutes of user time (the shell's `times` at the end of the run), over the
-200 CPU-minutes that CI may use: the four converter runs took 84 to 86
-CPU-minutes each (pending row conversion_cpu). The revisions after it change
-documents, the plots and a plot's label, and the reason texts of pending
-rows, not their keys.
+The figures come from the clean-clone CI run of revision 40203eb (`bash .ci/run`
+with an empty HOME, on 2026-12-25). Its `signoff run signoff/iadc.toml` ended
+`SIGNOFF OPEN` with 26 of 31 rows met and the three planted faults of the
+converter caught. It is open on model_agreement and on the four converter
+rows that hold ss_hot (conversion, gain_error, frame_decisions,
+chop_sequence), because the converter run at ss_hot stopped on the solver at
+11025.3 us, 300 ns after a rising clock edge in the second frame (tool notes,
+section "Whole-converter transient"). signoff then gives those four rows no
+figure at any corner; the converter bench's own figures at the three other
+corners are in the second table. `signoff run` of `signoff/ota1.toml`,
+`signoff/ota2.toml` and `signoff/comparator.toml` ended `SIGNOFF PASS`. The
+run took 94.6 minutes on 8 cores and 694.5 CPU-minutes of user time (the
+shell's `times` at the end of the run), far over the 200 CPU-minutes that CI
+may use: each converter run took 85 to 91 CPU-minutes, and the 50 runs of
+the residual-offset bench on the clock generator about 350 (pending row
+conversion_cpu). The revisions after it change documents and the reason
+texts of pending rows, not their keys.
 
-model_agreement comes from `make model_check` at tt on the same circuit,
-outside CI: the transistors gave 513, 2047 and 3583 at -0.45, 0 and +0.45 V
-against the model's 513, 2048 and 3583. Its runs at -0.2 and +0.2 V stopped on
-the solver at 5725.18 us, and the slow corners were not run for this
+model_agreement is not measured in CI. `make model_check` at tt on revision
+657b694, before the chopper clock drivers and the clock generator's wire
+estimates changed, gave 513, 2047 and 3583 from the transistors at -0.45, 0
+and +0.45 V against the model's 513, 2048 and 3583; it was not rerun on this
 revision, so CI lists the row as open in `signoff/pending`.
 
 The first OTA, the second OTA and the comparator come from their extracted
@@ -83,32 +89,31 @@ layouts (capacitance only) in every bench that holds them; the bias, the
 clock generator and the two switched-capacitor networks come from their
 schematics with estimated wire loads. In the Source column, "configured"
 marks a bench whose blocks are all drawn, "schematic" a bench that holds at
-least one block from its schematic, and "model" the real-number model with its
-parameters from block benches at that corner. The logic rows come from RTL
-simulation and the routed logic, have no analog corner, and stand in the tt
-column. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 70 C), ss_cold (1.14 V,
-0 C), ff_hot (1.32 V, 70 C); int1_residual_offset_fast_cold is judged at
-ff_hot with the temperature at 0 C. The table is written by
-`scripts/results_table.py` from the run's `spec/values.csv` and the values
-that `scripts/model_bench.py collect` takes from the model_check run
-folders. input_noise is an estimate from .noise plus kT/C. inl_stretch is a
-stretch row, missed: 0.0368% FS with the two-stage decimator and 0.0296% with
-a third CoI stage, against 0.02%.
+least one block from its schematic, "model" the real-number model with its
+parameters from block benches at that corner, and "none" a row without a
+figure. The logic rows come from RTL simulation and the routed logic, have no
+analog corner, and stand in the tt column. Corners: tt (1.2 V, 27 C), ss_hot
+(1.14 V, 70 C), ss_cold (1.14 V, 0 C), ff_hot (1.32 V, 70 C);
+int1_residual_offset_fast_cold is judged at ff_hot with the temperature at
+0 C. The table is written by `scripts/results_table.py` from the run's
+`spec/values.csv`. input_noise is an estimate from .noise plus kT/C.
+inl_stretch is a stretch row, missed: 0.0368% FS with the two-stage
+decimator and 0.0296% with a third CoI stage, against 0.02%.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| supply_current (uA) | <= 1.5 | 0.521 |  |  |  | schematic |
-| conversion_typical (LSB) | <= 12 | 0.6602 |  |  |  | schematic |
-| conversion (LSB) | <= 12 | 0.6602 | 0.3408 | 0.3408 | 1.34 | schematic |
-| gain_error (%) | -0.5 to 0.5 | 0.01172 | -0.02495 | -0.02495 | -0.02487 | schematic |
+| supply_current (uA) | <= 1.5 | 0.5231 |  |  |  | schematic |
+| conversion_typical (LSB) | <= 12 | 0.3402 |  |  |  | schematic |
+| conversion (LSB) | <= 12 | no figure | no figure | no figure | no figure | none |
+| gain_error (%) | -0.5 to 0.5 | no figure | no figure | no figure | no figure | none |
 | ota1_dc_gain (dB) | >= 60 | 75.93 | 73.48 | 76.54 | 71.96 | configured |
 | ota1_phase_margin (deg) | >= 55 | 77.11 | 79.45 | 80.54 | 76.82 | configured |
-| int1_settling (us) | <= 20 | 6.243 | 7.213 | 6.489 | 6.142 | schematic |
-| int1_residual_offset (uV) | -300 to 300 | -56.67 to 63.74 (10 samples) | -47.67 to 60.1 (10 samples) | -36.51 to 55.37 (10 samples) | -117.5 to 90.75 (10 samples) | schematic |
+| int1_settling (us) | <= 20 | 6.239 | 7.212 | 6.486 | 6.141 | schematic |
+| int1_residual_offset (uV) | -300 to 300 | -89.22 to 100.6 (10 samples) | -89.17 to 102.5 (10 samples) | -90.38 to 56.58 (10 samples) | -110.6 to 183.1 (10 samples) | schematic |
 | ota2_phase_margin (deg) | >= 55 | 79.95 | 80 | 80.19 | 80.05 | configured |
 | inl (% FS) | <= 0.05 |  | 0.03682 |  |  | model (schematic block benches) |
 | inl_stretch (stretch) (% FS) | <= 0.02 |  | 0.03682 |  |  | model (schematic block benches) |
-| model_agreement (LSB) | <= 4 | 0 to 1 (3 inputs) | no figure | no figure |  | model and schematic |
+| model_agreement (LSB) | <= 4 | no figure | no figure | no figure |  | none |
 | input_noise (stretch) (uV rms) | <= 40 | 32.55 | 36.07 | 33.11 | 34.01 | configured |
 | logic_bench_failures (checks) | <= 0 | 0 |  |  |  | RTL, Icarus |
 | logic_reset_unknowns (outputs) | <= 0 | 0 |  |  |  | RTL, Icarus |
@@ -117,31 +122,34 @@ a third CoI stage, against 0.02%.
 | flow_setup_slack_fast (ns) | >= 0 | 1500 |  |  |  | routed logic, stock flow |
 | flow_hold_slack_fast (ns) | >= 0 | 0.1724 |  |  |  | routed logic, stock flow |
 | flow_route_violations (violations) | <= 0 | 0 |  |  |  | routed logic, stock flow |
-| frame_decisions (decisions) | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| chop_sequence (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| frame_decisions (decisions) | <= 0 | no figure | no figure | no figure | no figure | none |
+| chop_sequence (cycles) | <= 0 | no figure | no figure | no figure | no figure | none |
 | ota1_gain_swing (dB) | >= 60 | 75.59 | 61.92 | 68.3 | 71.21 | configured |
-| int1_residual_offset_fast_cold (uV) | -300 to 300 |  |  |  | -95.23 to 103.7 (10 samples) | schematic |
-| phase_gap (ns) | >= 50 | 104.8 | 163.2 | 149.5 | 76.94 | schematic |
-| phase_gap_max (ns) | <= 1000 | 109.3 | 169.5 | 153.7 | 78.84 | schematic |
-| early_lead (ns) | >= 20 | 36.28 | 53.76 | 44.11 | 30.98 | schematic |
+| int1_residual_offset_fast_cold (uV) | -300 to 300 |  |  |  | -110.4 to 173.7 (10 samples) | schematic |
+| phase_gap (ns) | >= 50 | 111.3 | 174.4 | 159.4 | 81.15 | schematic |
+| phase_gap_max (ns) | <= 1000 | 115.5 | 180.1 | 163.3 | 83 | schematic |
+| early_lead (ns) | >= 20 | 40.52 | 60.56 | 49.7 | 34.39 | schematic |
 | chop_start (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | first_decision (cycles) | <= 0 | 0 | 0 | 0 | 0 | schematic |
-| clockgen_current (nA) | <= 60 | 50.24 |  |  |  | schematic |
+| clockgen_current (nA) | <= 60 | 52.11 |  |  |  | schematic |
 | ota1_klayout_lvs (mismatches) | <= 0 | 0 |  |  |  | configured |
 | ota2_klayout_lvs (mismatches) | <= 0 | 0 |  |  |  | configured |
 | comparator_klayout_lvs (mismatches) | <= 0 | 0 |  |  |  | configured |
 
-The converter bench of the same run printed these figures besides its rows:
+The converter bench of the same run printed these figures (its run logs):
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Codes at +0.4 V and -0.4 V | 3413, 682 | 3413, 683 | 3413, 683 | 3412, 682 |
-| Decisions in frames 1 and 2 | 128, 128 | 128, 128 | 128, 128 | 128, 128 |
-| vdda current over frame 1 (uA) | 0.521 | 0.505 | 0.495 | 0.679 |
-| refp and refn current over frame 1 (nA) | 1.52, -1.50 | 1.64, -1.63 | 1.64, -1.63 | 1.41, -1.40 |
-| x1 and x2 swing (V) | 0.324, 0.267 | 0.331, 0.264 | 0.330, 0.262 | 0.323, 0.267 |
-| x1 and x2 common mode at the first frame (mV) | 14.6, 39.5 | 8.6, 37.5 | 6.3, 33.5 | 26.4, 46.1 |
-| x1 after the last reset (uV) | -0.0837 | -0.0477 | -0.0491 | -0.0622 |
+| Codes at +0.4 V and -0.4 V | 3413, 683 | stopped at 11025.3 us | 3413, 683 | 3413, 683 |
+| Decisions in frames 1 and 2 | 128, 128 | stopped at 11025.3 us | 128, 128 | 128, 128 |
+| Largest code distance from ideal (LSB) | 0.3402 | stopped at 11025.3 us | 0.3408 | 0.3397 |
+| Gain error (%) | -0.0249 | stopped at 11025.3 us | -0.0249 | -0.0249 |
+| Cycles with a wrong chop state | 0 | stopped at 11025.3 us | 0 | 0 |
+| vdda current over frame 1 (uA) | 0.523 | stopped at 11025.3 us | 0.497 | 0.684 |
+| refp and refn current over frame 1 (nA) | 1.52, -1.50 | stopped at 11025.3 us | 1.64, -1.63 | 1.42, -1.40 |
+| x1 and x2 swing (V) | 0.323, 0.250 | stopped at 11025.3 us | 0.330, 0.267 | 0.320, 0.266 |
+| x1 and x2 common mode at the first frame (mV) | 14.8, 39.2 | stopped at 11025.3 us | 6.4, 33.3 | 26.8, 46.1 |
+| x1 after the last reset (uV) | -0.0676 | stopped at 11025.3 us | -0.0475 | -0.1049 |
 
 The model at ss_hot (model_inl of the same run) gives an INL of 0.0368% FS,
 a gain error of -0.0551% and an offset of 0.002 LSB before the host's
@@ -153,10 +161,10 @@ margin on 6752 um2, and the comparator decides on 1 mV in 17.4 to 26.6 ns on
 2132 um2. Four planted faults are caught: two in circuits
 (chop_clear_inverted, and ci1_half_array, which moves the model's INL), one
 in the layout (dummy_gates_floating, in `signoff/ota1.toml`) and one in the
-logic (valid_two_cycles). The residual-offset bench driven by the clock
-generator itself, outside CI, misses 300 uV at ff_hot in one of nine
-samples (-353.3 uV). That and the other rows and plan targets not met are
-listed, with their reasons, in `signoff/pending`, which CI prints.
+logic (valid_two_cycles). The residual-offset row now runs on the clock
+generator's own phases and chop: -110.6 to +183.1 uV over the four corners.
+The rows and plan targets not met are listed, with their reasons, in
+`signoff/pending`, which CI prints.
 
 ## Files
 
